@@ -1,0 +1,25 @@
+Sylvect tune bench: BP f0 at every code
+.include $ROOT/circuit/filter.spice
+.include $ROOT/bench/fixture.spice
+Xdut vdd 0 ag iref d3 d2 d1 d0 vin iin z sylvect
+
+.control
+save z
+shell rm -f f0.txt
+
+* BP PEAK PER CODE
+let code = 0
+while code < 16
+  alterparam code = $&code
+  alterparam vin_ac = 1
+  reset
+  ac dec 100 100k 30meg
+  let slope = deriv(vdb(z))
+  meas ac f0 when slope=0
+  let phase = 180/pi*cph(v(z))
+  meas ac phase_f0 find phase at=$&f0
+  echo "$&code $&f0 $&phase_f0" >> f0.txt
+  let code = code + 1
+end
+.endc
+.end
