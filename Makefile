@@ -1,8 +1,12 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tune test unit signoff pending clean
+.PHONY: all netlist tune test unit signoff pending clean
 
 all: test
+
+netlist:
+	tclsh circuit/dac_arrays.tcl
+	@git diff --quiet -- circuit/dac_arrays.spice || { echo "circuit/dac_arrays.spice differs from what circuit/dac_arrays.tcl types out"; exit 1; }
 
 tune:
 	signoff sim signoff/sylvect.toml tune --corner tt
@@ -17,7 +21,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test: unit pending signoff
+test: netlist unit pending signoff
 
 clean:
 	rm -rf build

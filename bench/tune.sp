@@ -4,21 +4,24 @@ Sylvect tune bench: BP f0 at every code
 Xdut vdd 0 ag iref d3 d2 d1 d0 vin iin z sylvect
 
 .control
-save z
+save z ag
 shell rm -f f0.txt
 
-* BP PEAK PER CODE
+* Z OFFSET AND BP PEAK PER CODE
 let code = 0
 while code < 16
   alterparam code = $&code
   alterparam vin_ac = 1
   reset
+  op
+  let offset_mv = (v(z)-v(ag))*1e3
+  set offset = $&offset_mv
   ac dec 100 100k 30meg
   let slope = deriv(vdb(z))
   meas ac f0 when slope=0
   let phase = 180/pi*cph(v(z))
   meas ac phase_f0 find phase at=$&f0
-  echo "$&code $&f0 $&phase_f0" >> f0.txt
+  echo "$&code $&f0 $&phase_f0 $offset" >> f0.txt
   let code = code + 1
 end
 .endc

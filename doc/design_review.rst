@@ -77,3 +77,37 @@ First review
        (see the design notes).
      - tune bench, rows f0_code0, f0_code15, tuning_step and span; current buffer block bench prints ry
        for all 16 codes
+
+Second review
+-------------
+
+Two more cases came from a second reading of the plan and the specification. Each was checked with the
+shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - Rows that the specification wants met on the extracted core (coverage, step, phase margin, BP THD)
+       are judged on the schematic alone. About 1 pF of layout wiring at Y lengthens tau1 by some 5 % and
+       moves f0 at code 15, slow_cold, by about 2.6 %, which is about the whole margin.
+     - serious
+     - A configuration of kind analog for sylvect_core runs tune, loop and thd_bp with the extracted core
+       inside the filter against the same limits. It comes with the drawn core. The sign-off already reports
+       every row as met on the schematic only.
+     - not built yet: listed in signoff/pending
+   * - 11
+     - The impedance of the AG source subtracts from ry, because the signal current returns to AG through
+       R2 and M1 copies the AG movement to Y. A 200 Ohm AG source puts f0 at code 0, fast_hot, at
+       1.469 MHz (tune bench with AG through 200 Ohm, against 1.412 MHz through 50 Ohm and 1.396 MHz from
+       an ideal source), above the 1.45 MHz limit.
+     - serious
+     - The port table limits the AG source impedance to 50 Ohm up to 10 MHz, and every whole-filter bench
+       drives AG through 50 Ohm.
+     - every row bench (AG through 50 Ohm in the common bench fixture); rows f0_code0 and f0_code15

@@ -1,11 +1,13 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 measure::main {
-    set rows [measure::read_table [measure::run_file f0.txt] 3]
+    set rows [measure::read_table [measure::run_file f0.txt] 4]
     foreach row [lsort -real -index 0 $rows] {
-        lassign $row code f0 phase
-        measure::figure f0_code[expr {int($code)}]_mhz [expr {$f0 / 1e6}]
-        set phases([expr {int($code)}]) $phase
+        lassign $row code f0 phase offset
+        set code [expr {int($code)}]
+        measure::figure f0_code${code}_mhz [expr {$f0 / 1e6}]
+        set phases($code) $phase
+        set offsets($code) $offset
     }
 
     set figures [measure::tuning [lmap row $rows {lrange $row 0 1}]]
@@ -14,5 +16,6 @@ measure::main {
     }
     foreach code {0 15} {
         measure::figure bp_phase_code${code}_deg $phases($code)
+        measure::figure z_offset_code${code}_mv $offsets($code)
     }
 }
