@@ -57,7 +57,8 @@ First review
      - moderate
      - Mirrors that feed X or Y keep lambda at or below 2 %/V, and the NMOS and PMOS unit currents come
        from one reference chain.
-     - offset bench, row offset (30 samples at code 15) and the Z offset at codes 0 and 15 at every corner
+     - offset bench, row offset (30 samples at code 15); the tune bench prints the Z offset at codes 0 and
+       15 at every corner
    * - 7
      - The startup bench could not report a failure, because a 50 us run ends inside the row's window.
      - moderate

@@ -9,19 +9,6 @@ at IIN the LP output, both at the low-impedance Z port. It runs from one 3.0 to 
 devices, with the analog ground AG and a PTAT reference current IREF from the bench, so that ry holds
 steady over temperature.
 
-The technique is that of "A New Realization of Electronically Tunable Multiple-Input Single-Voltage Output
-Second-Order LP/BP Filter Using VCII" (Safari, Barile, Ferri, Ragnoli and Stornelli, Electronics, 2022),
-Sections 2 to 4. Sylvect differs from it in these ways:
-
-- A single 3.3 V supply on IHP's hv devices with a mid-rail AG, in place of a split supply.
-- ry is that of an NMOS common gate in weak inversion with its bulk at VSS, so ry = VT/I with no slope
-  factor, and a PTAT reference keeps it flat over temperature.
-- A 4-bit DAC of unit mirrors in place of an analog control current. The DAC feeds equal copies to the
-  common-gate device and to the nodes that hold the Y offset at zero, and IB is 11 units of the same
-  arrays, so the tuning steps are counts of equal units.
-- The X-to-Z voltage buffer is a closed loop (PMOS pair, NMOS mirror, PMOS follower) compensated for
-  the 2 pF load of the next stage.
-
 ## Block diagram
 
 ```
@@ -84,9 +71,25 @@ drawn yet, so no figure here is extracted.
 | LP selectivity, code 8 | at least 30 dB | 47.8 dB | filter |
 | Model f0 against transistors | within 3 % | not built yet | model |
 
-Every binding row except the model's is also met at slow_cold and fast_hot in the same run.
+Every row that the specification holds at every corner is also met at slow_cold and fast_hot in the same
+run.
 `signoff run` writes the whole table, with the worst corner of each row, to
 build/signoff/sylvect/spec/table.md.
+
+## Origin of the technique
+
+The technique is that of "A New Realization of Electronically Tunable Multiple-Input Single-Voltage Output
+Second-Order LP/BP Filter Using VCII" (Safari, Barile, Ferri, Ragnoli and Stornelli, Electronics, 2022),
+Sections 2 to 4. Sylvect differs from it in these ways:
+
+- A single 3.3 V supply on IHP's hv devices with a mid-rail AG, in place of a split supply.
+- ry is that of an NMOS common gate in weak inversion with its bulk at VSS, so ry = VT/I with no slope
+  factor, and a PTAT reference keeps it flat over temperature.
+- A 4-bit DAC of unit mirrors in place of an analog control current. The DAC feeds equal copies to the
+  common-gate device and to the nodes that hold the Y offset at zero, and IB is 11 units of the same
+  arrays, so the tuning steps are counts of equal units.
+- The X-to-Z voltage buffer is a closed loop (PMOS pair, NMOS mirror, PMOS follower) compensated for
+  the 2 pF load of the next stage.
 
 ## Tools
 
@@ -111,3 +114,10 @@ CI (`.ci/run`) installs what is missing and calls `make test`.
 
 signoff/pending lists every row, part and fault that is not met or not built yet, each with its reason.
 `make test` prints it.
+
+## CI time
+
+A whole `bash .ci/run` on a clean clone took 81 s on this 8-core machine (2026-12-24), of which the
+`signoff run` took 80 s for about 80 ngspice runs. One transient, the 110 us start-up run at tt, took
+9.7 s (`signoff sim signoff/sylvect.toml startup --corner tt`), and each THD bench takes about 30 s for its
+three codes.
