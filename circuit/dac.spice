@@ -2,17 +2,17 @@
 
 * PMOS UNIT REFERENCE
 * IDAC is the PMOS unit gate
-XPREF0 IDAC IDAC VDD VDD sg13_hv_pmos w=20u l=4u ng=2
+XPREF0 IDAC IDAC VDD VDD sg13_hv_pmos w=20u l=4u ng=2 ; two units, so IDAC carries 2 Iu
 XPREF1 IDAC IDAC VDD VDD sg13_hv_pmos w=20u l=4u ng=2
 
 * NMOS UNIT REFERENCE
 * The PMOS diode in series takes one Vsg off the copy, which brings the copy's
 * drain voltage closer to that of the node-2 units and cuts the NMOS-to-PMOS unit
 * error from 0.8 % to about 0.5 %.
-XPCOPY0 NCOPY IDAC VDD VDD sg13_hv_pmos w=20u l=4u ng=2
+XPCOPY0 NCOPY IDAC VDD VDD sg13_hv_pmos w=20u l=4u ng=2 ; two PMOS units feed two NMOS units
 XPCOPY1 NCOPY IDAC VDD VDD sg13_hv_pmos w=20u l=4u ng=2
-XPSHIFT NGATE NGATE NCOPY VDD sg13_hv_pmos w=40u l=4u ng=4
-XNREF0 NGATE NGATE VSS VSS sg13_hv_nmos w=4u l=20u
+XPSHIFT NGATE NGATE NCOPY VDD sg13_hv_pmos w=40u l=4u ng=4 ; level shift only, size not critical
+XNREF0 NGATE NGATE VSS VSS sg13_hv_nmos w=4u l=20u ; unit size, so the sinks copy 1:1
 XNREF1 NGATE NGATE VSS VSS sg13_hv_nmos w=4u l=20u
 
 * PIN INVERTERS
