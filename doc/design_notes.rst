@@ -30,22 +30,22 @@ The tune bench (``signoff sim signoff/sylvect.toml tune``) reads a span of 1.530
 Voltage buffer
 --------------
 
-- **First cut had 34 degrees of phase margin.** The 2/8 um load mirror put its pole near 14 MHz, on the
+- **First cut had 34 degrees of phase margin** (voltage buffer block bench, tt). The 2/8 um load mirror put its pole near 14 MHz, on the
   crossover, with the Z pole near 45 MHz. Fix: a 1/4 um mirror (pole pair near 25 and 50 MHz) and Cc of
   0.49 pF.
 - **A 15 MHz crossover is out of reach at 60 degrees.** At 35 uA the follower gives 0.7 mS, not
   0.8 mS, and a wider follower adds gate capacitance between the first-stage node and Z. Fix: the
   crossover was lowered to about 9.4 MHz (loop bench, tt), which keeps 61.6 to 65.1 degrees over the
   corners.
-- **Buffer offset of 2.1 mV sigma with a 0.7/3 um mirror.** The small mirror's threshold mismatch
+- **Buffer offset of 2.1 mV sigma with a 0.7/3 um mirror** (voltage buffer block bench, 30 samples at tt). The small mirror's threshold mismatch
   dominated. Fix: the 1/4 um mirror, which roughly halves that term.
 
 DAC and bias
 ------------
 
-- **IDAC copy 1.3 % to 1.5 % high.** Its drain sits about 1.7 V above the reference diode. Fix: its
+- **IDAC copy 1.3 % to 1.5 % high** (dac block bench, three corners). Its drain sits about 1.7 V above the reference diode. Fix: its
   width trimmed from 5.84 um to 5.76 um, which leaves 0.2 % or less at every corner.
-- **NMOS units 0.8 % above the PMOS units.** X then carries k (In - Ip), 81 nA at code 15. Cause: the
+- **NMOS units 0.8 % above the PMOS units** (dac block bench). X then carries k (In - Ip), 81 nA at code 15. Cause: the
   PMOS copy that feeds the NMOS reference sat at about 2.4 V source-drain. Fix: a PMOS diode in series
   with the copy, which brings the error to about 0.5 % (28 to 77 nA into X at code 15).
 

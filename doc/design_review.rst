@@ -30,8 +30,8 @@ First review
      - The Z buffer's phase margin falls to 38 to 47 degrees once the load mirror doublet and the follower's
        gate-drain capacitance on the first-stage node are counted.
      - serious
-     - The load mirror is small and in strong inversion, which puts its pole above 60 MHz, and Cc sets the
-       crossover near a sixth of the Z pole.
+     - The load mirror is small (1/4 um) and in strong inversion, which puts its doublet near 25 and
+       50 MHz, and Cc of 0.49 pF lowers the crossover to about 9.4 MHz, well below the doublet.
      - loop bench (Tian's double injection at ZSENSE on the whole filter), row phase_margin, crossover
        printed beside it
    * - 3
