@@ -105,9 +105,10 @@ def vwire(spec, x, y1, y2, width=TRACK):
 class Device:
     """One kit PCell with its strips, fingers and the nets of its terminals."""
 
-    def __init__(self, kind, w, l, ng, source, drain, gate, name="", dummy=False):
+    def __init__(self, kind, w, l, ng, source, drain, gate, name="", dummy=False, below=False):
         self.kind = kind
         self.dummy = dummy
+        self.below = below
         self.w, self.l, self.ng = w, l, ng
         self.source, self.drain, self.gate = source, drain, gate
         self.name = name
@@ -142,17 +143,21 @@ class Device:
 
     def gate_bar(self):
         # Poly bar over the finger ends, one contact row, Metal1 over it. Returns the Metal1 centre line.
-        y0 = self.top_edge
+        # A device in a unit array whose gate is not the array's gate line takes its bar below the active.
+        if self.below:
+            y0, sign = self.y, -1.0
+        else:
+            y0, sign = self.top_edge, 1.0
         first, last = self.fingers()[0][0], self.fingers()[-1][1]
-        box(GATPOLY, first, y0 + 0.10, last, y0 + 0.56)
+        box(GATPOLY, first, y0 + sign * 0.10, last, y0 + sign * 0.56)
         for left, right in self.fingers():
             count = max(1, int((right - left - 0.14 + 0.18) / 0.5))
             span = (count - 1) * 0.5
             centre = (left + right) / 2
             for k in range(count):
-                square(CONT, centre - span / 2 + k * 0.5, y0 + 0.38, CONT_SIZE)
-        box(METAL1, first + 0.02, y0 + 0.25, last - 0.02, y0 + 0.51)
-        return y0 + 0.38
+                square(CONT, centre - span / 2 + k * 0.5, y0 + sign * 0.38, CONT_SIZE)
+        box(METAL1, first + 0.02, y0 + sign * 0.25, last - 0.02, y0 + sign * 0.51)
+        return y0 + sign * 0.38
 
     def connect(self, tracks):
         # Every strip takes a via to its net's track; strips reach tracks below the active by a Metal1 leg.
@@ -171,14 +176,17 @@ class Device:
         left, right = self.fingers()[0]
         x = (left + right) / 2
         y = tracks[self.gate]
-        box(METAL1, x - 0.08, y, x + 0.08, bar)
+        box(METAL1, x - 0.08, min(y, bar), x + 0.08, max(y, bar))
         via1(x, y)
         return x
 
     def tie_gate(self):
         # Dummy: gate bar joined to the first strip, so gate, source and drain all sit on the rail.
         self.gate_bar()
-        box(METAL1, self.x + 0.045, self.top_edge - 0.45, self.x + 0.50, self.top_edge + 0.51)
+        if self.below:
+            box(METAL1, self.x + 0.045, self.y - 0.51, self.x + 0.50, self.y + 0.45)
+        else:
+            box(METAL1, self.x + 0.045, self.top_edge - 0.45, self.x + 0.50, self.top_edge + 0.51)
 
 
 # ROWS
@@ -186,9 +194,10 @@ class Device:
 # active where every device is tall enough and in a channel below it otherwise. Gates reach their
 # track by a leg, or join one Metal1 line when the whole row shares a gate. A tap strip runs on top.
 class Row:
-    def __init__(self, kind, items, nets, gate_line=None, tap=True, gap=1.0, ring=False):
+    def __init__(self, kind, items, nets, gate_line=None, tap=True, gap=1.0, ring=False, pitch=TRACK_PITCH, align="bottom"):
         self.kind = kind
         self.ring = ring
+        self.align = align
         self.items = items
         self.nets = nets
         self.gate_line = gate_line
@@ -197,10 +206,13 @@ class Row:
         self.devices = [item for item in items if isinstance(item, Device)]
         self.low = min(device.finger for device in self.devices)
         self.high = max(device.finger for device in self.devices)
-        first = self.low - 0.30
-        self.offsets = {net: first - i * TRACK_PITCH for i, net in enumerate(nets)}
+        # Top-aligned rows put every gate bar on one line and reach all tracks from the tallest device.
+        first = (self.high if align == "top" else self.low) - 0.30
+        self.offsets = {net: first - i * pitch for i, net in enumerate(nets)}
         # Lowest and highest extents relative to the active baseline
         self.bottom = min(-0.18, min(self.offsets.values()) - 0.15)
+        if any(device.below for device in self.devices):
+            self.bottom = min(self.bottom, -0.60)
         self.tap_activ = (self.high + 0.74, self.high + 1.08)
         self.top = self.tap_activ[1] + 0.03 if tap else self.high + 0.56
 
@@ -211,7 +223,7 @@ class Row:
         cursor = x
         for item in self.items:
             if isinstance(item, Device):
-                item.place(cursor, y)
+                item.place(cursor, y + (self.high - item.finger if self.align == "top" else 0.0))
                 cursor = item.right + self.gap
             else:
                 cursor += item
@@ -221,14 +233,14 @@ class Row:
             device.connect(self.tracks)
             if device.dummy:
                 device.tie_gate()
-            elif self.gate_line is None:
+            elif self.gate_line is None or device.gate != self.gate_line:
                 self.mark(device.gate, device.gate_leg(self.tracks))
             else:
                 device.gate_bar()
             for index, strip in enumerate(device.strips()):
                 self.mark(device.strip_net(index), strip)
 
-        active = [device for device in self.devices if not device.dummy]
+        active = [device for device in self.devices if not device.dummy and device.gate == self.gate_line]
         if self.gate_line is not None and active:
             bar = y + self.high + 0.38
             start = active[0].x - 0.40
@@ -317,36 +329,41 @@ def nwell(x1, y1, x2, y2):
 
 
 # CIRCUIT
-def nmos(w, l, ng, source, drain, gate, dummy=False):
-    return Device("n", w, l, ng, source, drain, gate, dummy=dummy)
+def nmos(w, l, ng, source, drain, gate, dummy=False, below=False):
+    return Device("n", w, l, ng, source, drain, gate, dummy=dummy, below=below)
 
 
-def pmos(w, l, ng, source, drain, gate, dummy=False):
-    return Device("p", w, l, ng, source, drain, gate, dummy=dummy)
+def pmos(w, l, ng, source, drain, gate, dummy=False, below=False):
+    return Device("p", w, l, ng, source, drain, gate, dummy=dummy, below=below)
 
 
-# NMOS unit array, point-symmetric about its centre unit. Rows 7 to 12 mirror rows 5 to 0.
+# NMOS unit array, point-symmetric about its centre unit. Rows 6 to 10 mirror rows 4 to 0.
+# R are the halves of the 16-unit NMOS diode, D dummies.
 NMOS_MAP = [
-    "Y  G3 X",
-    "G2 X  Y",
-    "X  Y  G3",
-    "G3 R  G1",
-    "Y  G2 X",
-    "X  G3 Y",
-    "Y  G0 X",
+    "Y  R  G3 R  X",
+    "R  X  G2 Y  R",
+    "G3 Y  R  X  G3",
+    "Y  G2 X  G1 R",
+    "X  R  Y  R  G3",
+    "D  Y  G0 X  D",
 ]
-NMOS_NETS = {"Y": "Y", "X": "X", "R": "NGATE", "G0": "Y_G0", "G1": "Y_G1", "G2": "Y_G2", "G3": "Y_G3"}
-
-# PMOS unit array, point-symmetric about its centre unit. Rows 3 and 4 mirror rows 1 and 0.
-PMOS_MAP = [
-    "A  13 23 A  22 13 A  23 12",
-    "23 13 C  21 R  11 13 23 A",
-    "22 A  12 A  10 20 12 A  22",
-]
-PMOS_NETS = {"A": "N1", "R": "IDAC", "C": "NCOPY"}
+NMOS_CELLS = {"Y": ("Y", "NGATE"), "X": ("X", "NGATE"), "R": ("NDIODE", "NDIODE")}
 for bit in range(4):
-    PMOS_NETS["1%d" % bit] = "N1_G%d" % bit
-    PMOS_NETS["2%d" % bit] = "N2_G%d" % bit
+    NMOS_CELLS["G%d" % bit] = ("Y_G%d" % bit, "NGATE")
+
+# PMOS unit array, point-symmetric about its centre unit. Rows 5 to 8 mirror rows 3 to 0.
+# P are the halves of the 16-unit PMOS diode, C of its copy, D dummies.
+PMOS_MAP = [
+    "A  P  13 C  23 P  A  D  22",
+    "C  23 P  12 A  C  13 P  23",
+    "P  A  C  21 P  11 C  A  13",
+    "13 C  22 D  23 D  12 P  C",
+    "C  P  D  A  10 20 D  P  C",
+]
+PMOS_CELLS = {"A": ("N1", "PGATE"), "P": ("IDAC", "IDAC"), "C": ("NCOPY", "IDAC")}
+for bit in range(4):
+    PMOS_CELLS["1%d" % bit] = ("N1_G%d" % bit, "PGATE")
+    PMOS_CELLS["2%d" % bit] = ("N2_G%d" % bit, "PGATE")
 
 
 def mirrored(rows):
@@ -356,23 +373,20 @@ def mirrored(rows):
     return full
 
 
-def unit_rows(kind, grid, names, rail, gate, nets):
+def unit_rows(kind, grid, cells, rail, line, nets):
     rows = []
     dummies = len(grid[0]) + 2
-    for cells in [None] + grid + [None]:
-        if cells is None:
-            codes = [None] * dummies
-        else:
-            codes = [None] + cells + [None]
+    for codes in [None] + grid + [None]:
+        codes = ["E"] * dummies if codes is None else ["E"] + codes + ["E"]
         items = []
         for code in codes:
-            drain = rail if code is None else names[code]
-            dummy = code is None
-            if kind == "n":
-                items.append(nmos(4, 20, 1, rail, drain, gate, dummy=dummy))
-            else:
-                items.append(pmos(20, 4, 2, rail, drain, gate, dummy=dummy))
-        rows.append(Row(kind, items, nets, gate_line=gate, gap=0.80, ring=True))
+            drain, gate = cells.get(code, (rail, line))
+            make = nmos if kind == "n" else pmos
+            size = (4, 20, 1) if kind == "n" else (20, 4, 2)
+            # Dummies inside a row tie their gate below, clear of the gate line over them.
+            below = gate != line or code == "D"
+            items.append(make(*size, rail, drain, gate, dummy=code in "DE", below=below))
+        rows.append(Row(kind, items, nets, gate_line=line, gap=0.80, ring=True))
     return rows
 
 
@@ -385,30 +399,35 @@ def bits(template):
 
 
 # BIAS ROWS
-bias_reference = Row("n", [
-    nmos(20, 20, 4, "VSS", "IREF", "IREF"),
-    nmos(5.76, 20, 1, "VSS", "IDAC", "IREF"),
-], ["VSS", "IREF", "IDAC"])
-bias_reference_second = Row("n", [
-    nmos(20, 20, 4, "VSS", "IREF", "IREF"),
-    nmos(20, 20, 4, "VSS", "VBP", "IREF"),
-], ["VSS", "IREF", "VBP"])
+# The IREF diode and the DAC copy in halves, crossed over two rows, both 20 um long.
+def iref_half():
+    return nmos(20, 20, 4, "VSS", "IREF", "IREF")
+
+
+def idac_half():
+    return nmos(23.04, 20, 4, "VSS", "IDAC", "IREF")
+
+
+bias_rows = [Row("n", [iref_half(), idac_half()], ["VSS", "IREF", "IDAC"], align="top"),
+             Row("n", [idac_half(), iref_half()], ["VSS", "IREF", "IDAC"], align="top")]
+vbp_row = Row("n", [nmos(20, 20, 4, "VSS", "VBP", "IREF"), nmos(0.5, 20, 1, "NDIODE", "NGATE", "VDD")],
+              ["VSS", "IREF", "VBP", "NDIODE", "NGATE", "VDD"], align="top")
 # The 1/4 um load mirror is split into two 0.5 um halves a side, ABBA.
 load_mirror = abba(nmos, (0.5, 4, 1, "VSS", "BUF_D1", "BUF_D1"), (0.5, 4, 1, "VSS", "BUF_N1", "BUF_D1"))
 logic_n = []
 for bit in range(4):
     logic_n.append(nmos(1, 0.5, 1, "VSS", "DB%d" % bit, "D%d" % bit))
     logic_n.append(nmos(1, 0.5, 1, "VSS", "DP%d" % bit, "DB%d" % bit))
-small_n = Row("n", load_mirror + logic_n,
-              ["VSS", "BUF_D1", "BUF_N1"] + bits("D%d") + bits("DB%d") + bits("DP%d"))
+small_n = Row("n", logic_n, ["VSS"] + bits("D%d") + bits("DB%d") + bits("DP%d"), align="top")
 
 # NMOS UNIT ARRAY
-NMOS_TRACKS = ["VSS", "NGATE", "Y", "Y_G0", "Y_G1", "Y_G2", "Y_G3", "X"]
-nmos_array = unit_rows("n", mirrored(NMOS_MAP), NMOS_NETS, "VSS", "NGATE", NMOS_TRACKS)
+# X keeps quiet neighbours (VSS and the gate line), away from Y and the Y groups.
+NMOS_TRACKS = ["VSS", "X", "NDIODE", "Y", "Y_G3", "Y_G2", "Y_G1", "Y_G0"]
+nmos_array = unit_rows("n", mirrored(NMOS_MAP), NMOS_CELLS, "VSS", "NGATE", NMOS_TRACKS)
 
 # Y SWITCHES
 y_switches = Row("n", [nmos(0.5 * (1 << bit), 0.5, 1, "Y_G%d" % bit, "Y", "DP%d" % bit) for bit in range(4)],
-                 ["VSS", "Y"] + bits("Y_G%d") + bits("DP%d"))
+                 ["Y"] + bits("Y_G%d") + ["VSS"] + bits("DP%d"), align="top")
 
 # COMMON-GATE PAIR
 # M1 (A) and M2 (B) in sixteen 160/1 um pieces, ABBA over BAAB so that both centroids sit at the middle.
@@ -420,7 +439,10 @@ def cg_piece(which):
 
 cg_rows = []
 for pattern in ("ABBA", "BAAB", "ABBA", "BAAB"):
-    cg_rows.append(Row("n", [cg_piece(which) for which in pattern], ["VSS", "N1", "AG", "Y", "N2"], gate_line="N1"))
+    # Y and N2 tracks at opposite ends of the device, because their coupling is multiplied by the
+    # node-2 gain (RD/ry, up to about 5) into a negative capacitance at Y.
+    cg_rows.append(Row("n", [cg_piece(which) for which in pattern], ["Y", "N1", "AG", "VSS", "N2"],
+                       gate_line="N1", pitch=1.90))
 
 # NODE-2 MIRROR AND SWITCHES
 # M3 and M4 interdigitated, the node-2 switches beside them so that N2 stays short.
@@ -428,11 +450,11 @@ mirror = abba(pmos, (40, 1, 4, "VDD", "N2", "N2"), (40, 1, 4, "VDD", "X", "N2"))
 n2_switches = [pmos(1 << bit, 0.5, 1, "N2_G%d" % bit, "N2", "DB%d" % bit) for bit in range(4)]
 n1_switches = [pmos(1 << bit, 0.5, 1, "N1_G%d" % bit, "N1", "DB%d" % bit) for bit in range(4)]
 node2_row = Row("p", n2_switches[::-1] + mirror + n1_switches,
-                ["VDD", "N2", "X", "N1"] + bits("N2_G%d") + bits("N1_G%d") + bits("DB%d"))
+                ["N2"] + bits("N2_G%d") + ["VDD", "N1"] + bits("N1_G%d") + bits("DB%d") + ["X"], align="top")
 
 # PMOS UNIT ARRAY
 PMOS_TRACKS = ["VDD", "IDAC", "N1", "NCOPY"] + bits("N1_G%d") + bits("N2_G%d")
-pmos_array = unit_rows("p", mirrored(PMOS_MAP), PMOS_NETS, "VDD", "IDAC", PMOS_TRACKS)
+pmos_array = unit_rows("p", mirrored(PMOS_MAP), PMOS_CELLS, "VDD", "PGATE", PMOS_TRACKS)
 
 # PMOS BIAS AND LOGIC
 logic_p = []
@@ -440,30 +462,35 @@ for bit in range(4):
     logic_p.append(pmos(2, 0.5, 1, "VDD", "DB%d" % bit, "D%d" % bit))
     logic_p.append(pmos(2, 0.5, 1, "VDD", "DP%d" % bit, "DB%d" % bit))
 bias_p = Row("p", [
-    pmos(40, 4, 4, "NCOPY", "NGATE", "NGATE"),
+    pmos(160, 2, 16, "NCOPY", "NDIODE", "NDIODE"),
+    pmos(0.5, 20, 1, "IDAC", "PGATE", "VSS"),
     pmos(20, 2, 2, "VDD", "VBP", "VBP"),
     pmos(16, 2, 2, "VDD", "BUF_TAIL", "VBP"),
     pmos(140, 2, 14, "VDD", "Z", "VBP"),
-] + logic_p, ["VDD", "NCOPY", "NGATE", "VBP", "BUF_TAIL", "Z"] + bits("D%d") + bits("DB%d") + bits("DP%d"))
+] + logic_p, ["VDD", "NCOPY", "NDIODE", "IDAC", "PGATE", "VSS", "VBP", "BUF_TAIL", "Z"] + bits("D%d") + bits("DB%d") + bits("DP%d"), align="top")
 
 # VOLTAGE BUFFER
 pair = abba(pmos, (40, 1, 4, "BUF_TAIL", "BUF_D1", "X"), (40, 1, 4, "BUF_TAIL", "BUF_N1", "ZSENSE"))
 follower = pmos(400, 0.5, 40, "Z", "VSS", "BUF_N1")
 WELL_GAP = 6.0
-buffer_row = Row("p", pair + [WELL_GAP, follower], ["BUF_TAIL", "BUF_D1", "BUF_N1", "X", "ZSENSE", "Z", "VSS"], tap=False)
+# The first-stage node keeps away from the mirror diode and from Z: a few tens of fF between them
+# put a peak on the buffer's closed-loop response, which moves the flat BP peak by several percent.
+buffer_row = Row("p", pair + [WELL_GAP, follower], ["BUF_TAIL", "BUF_D1", "X", "ZSENSE", "Z", "VSS", "BUF_N1"],
+                 tap=False, pitch=1.40)
+mirror_row = Row("n", load_mirror, ["BUF_D1", "VSS", "BUF_N1"], pitch=1.0, align="top")
 
 
 # FLOORPLAN
 # Rows stack upwards from the bias. Y, N2 and X are the nets that move f0, so the Y switches sit
 # between the NMOS array and the common-gate pair, and the node-2 row right above the pair.
 STACK = (
-    [bias_reference, bias_reference_second, small_n]
+    bias_rows + [vbp_row, small_n]
     + nmos_array
     + [y_switches]
     + cg_rows
     + [node2_row]
     + pmos_array
-    + [bias_p, buffer_row]
+    + [bias_p, buffer_row, mirror_row]
 )
 RAILS = {"n": "VSS", "p": "VDD"}
 
@@ -477,6 +504,8 @@ def clearance(previous, row):
         step = max(step, previous.top + 1.50)
     if row.kind == "n" and previous.kind == "p":
         step = max(step, previous.top + 1.60)
+    if row is mirror_row:
+        step = max(step, previous.high + 0.70 + 0.62 + 0.60 - row.bottom)
     if row is buffer_row:
         # the pair's and the follower's wells keep 1.8 um of P-well from the VDD well
         step = max(step, previous.top + 0.70 + 1.80 + 0.70 + 0.20)
@@ -514,7 +543,7 @@ def build():
 
     compensation(follower.right + 4.0, buffer_row.y)
     route()
-    box(TGO, -BUS_WIDTH - 2.0, -2.0, max(row.x1 for row in STACK) + RING + 3.0, buffer_row.y + buffer_row.top + 3.0)
+    box(TGO, -BUS_WIDTH - 2.0, -2.0, max(row.x1 for row in STACK) + RING + 3.0, max(row.y + row.top for row in STACK) + 3.0)
 
 
 def compensation(x, y):
@@ -549,7 +578,7 @@ def compensation(x, y):
 # Every net that spans rows gets one Metal3 trunk in the bus left of the rows. Each row's Metal2
 # track runs from the trunk to the last device on the net.
 PORTS = ["VDD", "VSS", "AG", "IREF", "D3", "D2", "D1", "D0", "Y", "X", "Z", "ZSENSE"]
-TRUNK_ORDER = ["Y", "N2", "X", "N1", "AG", "VSS", "VDD"]
+TRUNK_ORDER = ["Y", "AG", "N2", "VSS", "X", "N1", "VDD"]
 BUS_WIDTH = 0.0
 
 
