@@ -1,4 +1,6 @@
 dac block bench: bias and control-current DAC with the arrays held at their filter voltages
+.include $ROOT/circuit/bias.spice
+.include $ROOT/circuit/dac.spice
 
 * SUPPLY AND REFERENCE
 vsup vdd 0 {vdd}
@@ -66,7 +68,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vd3 dc = $&v3
   op
   let k = $code
-  let iu = i(vidac)/2
+  let iu = i(vidac)/16
   let iy = -i(vy)
   let ix = -i(vx)
   let in1 = i(vn1)
@@ -177,7 +179,7 @@ meas tran y_settle_at when deviation=0.005 cross=last
 let y_settle_us = 1e6*(y_settle_at - 2e-6)
 echo "y_settle_us = $&y_settle_us"
 meas tran iy_code7 find iy at=1.99u
-let step_iu = (iy[last] - iy_code7)/(i(vidac)[last]/2)
+let step_iu = (iy[last] - iy_code7)/(i(vidac)[last]/16)
 echo "y_step_iu_c7_c8 = $&step_iu"
 .endc
 .end

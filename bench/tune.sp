@@ -4,7 +4,7 @@ Sylvect tune bench: BP f0 at every code
 Xdut vdd 0 ag iref d3 d2 d1 d0 vin iin z sylvect
 
 .control
-save z ag
+save z ag agsrc
 shell rm -f f0.txt
 
 * Z OFFSET AND BP PEAK PER CODE
@@ -16,6 +16,11 @@ while code < 16
   op
   let offset_mv = (v(z)-v(ag))*1e3
   set offset = $&offset_mv
+  if code eq 15
+    * current out of the AG pin, into the AG source and the load
+    let ag_sink_ua = 1e6*((v(ag)-v(agsrc))/@rag[resistance] + (v(ag)-v(z))/@rload[resistance])
+    set ag_sink = $&ag_sink_ua
+  end
   ac dec 100 100k 30meg
   let slope = deriv(vdb(z))
   meas ac f0 when slope=0
@@ -24,5 +29,6 @@ while code < 16
   echo "$&code $&f0 $&phase_f0 $offset" >> f0.txt
   let code = code + 1
 end
+echo "ag_sink_code15_ua = $ag_sink"
 .endc
 .end

@@ -27,6 +27,88 @@ The tune bench (``signoff sim signoff/sylvect.toml tune``) reads a span of 1.530
   lengthens the effective tau1 ratio, which recovers most of the span lost above. The model must
   therefore take Cy per code.
 
+Coverage under mismatch
+-----------------------
+
+The rows coverage_code0_mismatch and coverage_code15_mismatch (benches cover_code0 and cover_code15) hold
+each end of the tuning range at its worst corner with 30 mismatch samples: mean plus 3 sigma at code 0,
+fast_cold, against 1.45 MHz, and mean minus 3 sigma at code 15, slow_hot, against 1.55 MHz. ``make
+sensitivity`` (bench/sensitivity.tcl, 40 samples a group) gives sigma(f0)/f0 with the kit's mismatch on in one
+group of devices at a time; ``make mismatch200`` repeats the two rows with 200 samples.
+
+The budget at each end, on the schematic with C1 at four 57.4 um squares:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Term
+     - Code 0, fast_cold
+     - Code 15, slow_hot
+     - Run
+   * - Nominal f0
+     - 1.4273 MHz
+     - 1.5709 MHz
+     - ``signoff sim signoff/sylvect.toml tune --corner C``
+   * - Nominal margin to the limit
+     - 22.7 kHz (1.57 %)
+     - 20.9 kHz (1.35 %)
+     - same
+   * - Mean of 30 samples less nominal
+     - -0.7 kHz (in favour)
+     - -0.7 kHz (against)
+     - ``signoff sim signoff/sylvect.toml cover_codeN --corner C``
+   * - 3 sigma of 30 samples
+     - 13.8 kHz (sigma 0.32 %)
+     - 10.7 kHz (sigma 0.23 %)
+     - same
+   * - Budget before layout
+     - 9.6 kHz (0.66 % of 1.45 MHz)
+     - 9.6 kHz (0.62 % of 1.55 MHz)
+     - same (1.44042 and 1.55956 MHz)
+   * - Layout (still to come)
+     - f0 moves down a few tenths of a percent, which adds to this end's budget
+     - f0 moves down a few tenths of a percent, more than at code 0 for node 2, which comes off this budget
+     - extracted_rows, pending
+
+The 200-sample runs agree: sigma 0.28 % at code 0 (mean 1.42686 MHz, greatest sample 1.43718 MHz) and
+0.20 % at code 15 (mean 1.57039 MHz, least sample 1.56226 MHz), no sample outside either limit. Since
+the layout moves both ends the same way, C1 can be re-centred on the extracted rows; only the amount by
+which code 15 moves more than code 0 then comes off the 1.28 % that the two budgets hold together.
+
+- **Shared references led sigma(f0).** The first 30-sample runs read sigma 0.65 % at code 0, fast_cold
+  (mean plus 3 sigma 1.4580 MHz, over the limit) and 0.41 % at code 15, slow_hot. The sensitivity bench
+  (40 samples a group) ranked the groups, sigma(f0)/f0 at code 0, fast_cold, then at code 15, slow_hot:
+  PMOS copy 0.44 % and 0.29 %, PMOS reference 0.43 % and 0.25 %, NMOS reference 0.22 % and 0.15 %,
+  IDAC copy 0.21 % and 0.13 %, Y array 0.10 % and 0.04 %, IREF diode 0.09 % and 0.06 %, voltage buffer
+  0.03 % and 0.09 %, C1, C2 and R2 0.05 % and 0.05 %; every other group 0.02 % or less. Cause: two units
+  of the weak-inversion PMOS reference and of its copy, whose gm/I turns a fraction of a millivolt of Vth
+  into more than a percent of current, and which every unit shares. Fix: the PMOS reference, the copy
+  and the NMOS diode hold 16 units each (eight devices of two units' fingers), and the IDAC copy eight
+  times its area (46.08/20 um, ng = 8). Sigma is now 0.30 % and 0.21 % in the sensitivity bench, led
+  at code 0 by the PMOS copy (0.13 %), PMOS reference (0.12 %) and Y array (0.10 %), and at code 15 by
+  the voltage buffer (0.08 %) and PMOS copy (0.08 %). The supply power at code 15, tt, rose from 341 to
+  409 uW (power bench).
+- **The larger references took 2 % off f0 at code 15.** With the 16-unit diodes tied straight to the
+  unit gates, f0 at code 15, slow_hot fell from 1.5717 to 1.5410 MHz while code 0 stayed put, so the span
+  lost what the mismatch had gained. Cause: the PMOS diode's 1/gm (50 kOhm with two units at slow_hot,
+  line pole near 0.3 MHz) fell eightfold, which took the line's pole up to about f0, so the node-2 and Y
+  signals on the units' Cgd came back as unit current. Ideal 1 nF caps on both lines gave 1.5622 MHz.
+  Fix: each line hangs on its diode through a fully-on 0.5/20 um channel (1.0 MOhm for PMOS, 0.4 MOhm for
+  NMOS at slow_hot), so it floats on its own capacitance above about 30 and 60 kHz. Code 15, slow_hot reads
+  1.5762 MHz with C1 at 57.2 um squares, and 0.5 pF of wiring on each line moves that by 0.05 %. The
+  start-up row reads 10.9 us at slow_cold, where it read 3.6 us, because the lines settle through that
+  channel.
+- **The dac block bench read 8 Iu as Iu.** It took Iu as i(vidac)/2, from the two units the reference
+  used to have, so with 16 it read iu_ua 5.830 at tt. Fix: the divisor 16 (and the bench's own includes of
+  bias.spice and dac.spice); at tt it now reads Iu 0.7289 uA (-0.17 %, as before), a count error of 0.544 %
+  at most (0.543 % before) and 51.8 nA into X at code 15 (51.6 nA before). y_settle_us rose from 2.0 to
+  2.7 us with the gate-line channels.
+- **The AG pin drives more than 20 uA in the heat.** The tune bench (one run a corner) reads
+  ag_sink_code15_ua (current out of the AG pin into the AG source and the load at code 15) of 19.1 uA at
+  tt, 22.7 uA at slow_hot and 23.0 uA at fast_hot, above the 20 uA the README gives for AG. Cause: M1
+  passes 26 units of a PTAT current, 0.87 uA each at 85 C. Open: the README's figure, or the AG source's.
+
 Voltage buffer
 --------------
 
