@@ -1,12 +1,22 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist tune test unit signoff pending clean
+.PHONY: all netlist layout layout-png tune test unit signoff pending clean sensitivity mismatch200
 
 all: test
 
 netlist:
 	tclsh circuit/dac_arrays.tcl
 	@git diff --quiet -- circuit/dac_arrays.spice || { echo "circuit/dac_arrays.spice differs from what circuit/dac_arrays.tcl types out"; exit 1; }
+
+# KLayout scripts in Python, since KLayout has no Tcl binding
+KLAYOUT := KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout:
+	mkdir -p build/gds
+	$(KLAYOUT) -r layout/sylvect_core.py -rd out=build/gds/sylvect_core.gds
+
+layout-png: layout
+	$(KLAYOUT) -r layout/plot_layout.py -rd gds=build/gds/sylvect_core.gds -rd png=doc/layout.png
 
 tune:
 	signoff sim signoff/sylvect.toml tune --corner tt
@@ -21,7 +31,38 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test: netlist unit pending signoff
+test: netlist layout unit rules-test rules pending signoff
+
+# Outside CI. sigma of f0 with mismatch on in one group of devices at a time, at the two coverage corners.
+sensitivity:
+	signoff sim signoff/sylvect.toml sensitivity --schematic --corner fast_cold --samples 40 -j 3 --out build/signoff/sensitivity_fast_cold
+	signoff sim signoff/sylvect.toml sensitivity --schematic --corner slow_hot --samples 40 -j 3 --out build/signoff/sensitivity_slow_hot
+
+# Outside CI. The two coverage rows with 200 mismatch samples each.
+mismatch200:
+	signoff sim signoff/sylvect.toml cover_code0 --corner fast_cold --samples 200 -j 3 --out build/signoff/mismatch200_code0
+	signoff sim signoff/sylvect.toml cover_code15 --corner slow_hot --samples 200 -j 3 --out build/signoff/mismatch200_code15
+
+# Outside CI. Block benches and tune at the crossings of crossings/sylvect_crossings.toml, two at a time.
+.PHONY: crossings
+crossings:
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	echo "make crossings, $$(date -u '+%Y-%m-%d %H:%M UTC')" > build/crossings/run.txt
+	@status=0; \
+	for corner in $$(sed -n '/^\[\[corner\]\]/{n;s/^name = "\(.*\)"/\1/p}' crossings/sylvect_crossings.toml); do \
+		for bench in dac_block current_buffer_block voltage_buffer_block tune; do echo $$corner $$bench; done; \
+	done | xargs -n 2 -P 2 tclsh crossings/run.tcl || status=1; \
+	tclsh crossings/table.tcl || status=1; \
+	exit $$status
+
+# LU.b and the wide-metal spacing, measured by our own script on the drawn core
+.PHONY: rules rules-test
+rules:
+	$${PYTHON_EXE:-python3} layout/rules.py build/gds/sylvect_core.gds sylvect_core
+
+rules-test:
+	$${PYTHON_EXE:-python3} tests/test_rules.py
 
 clean:
 	rm -rf build

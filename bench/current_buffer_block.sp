@@ -1,4 +1,5 @@
 Sylvect current buffer block bench
+.include $ROOT/circuit/current_buffer.spice
 
 .param code=0 rin=1e12
 

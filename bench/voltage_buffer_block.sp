@@ -1,4 +1,5 @@
 voltage buffer block bench
+.include $ROOT/circuit/voltage_buffer.spice
 
 * SUPPLY AND BIAS
 VDD vdd 0 {vdd}

@@ -2,12 +2,13 @@
 .subckt sylvect_filter VDD VSS AG IREF D3 D2 D1 D0 VIN IIN Z ZSENSE
 Xcore VDD VSS AG IREF D3 D2 D1 D0 IIN X Z ZSENSE sylvect_core
 
-* C1, 19.7 pF, bottom plates on the driven VIN side
-* Trimmed against the tune bench so that f0 clears both coverage limits by about 2.7 %.
-XC1a IIN VIN cap_cmim w=57.2u l=57.2u
-XC1b IIN VIN cap_cmim w=57.2u l=57.2u
-XC1c IIN VIN cap_cmim w=57.2u l=57.2u
-XC1d IIN VIN cap_cmim w=57.2u l=57.2u
+* C1, 19.8 pF, bottom plates on the driven VIN side
+* Trimmed against the cover benches so that the two coverage budgets (margin at the worst corner less
+* 3 sigma of 30 mismatch samples) come out equal, at about 0.6 % each on the schematic.
+XC1a IIN VIN cap_cmim w=56.7u l=56.7u
+XC1b IIN VIN cap_cmim w=56.7u l=56.7u
+XC1c IIN VIN cap_cmim w=56.7u l=56.7u
+XC1d IIN VIN cap_cmim w=56.7u l=56.7u
 
 * C2, 27 pF, bottom plates on AG
 XC2a X AG cap_cmim w=67u l=67u

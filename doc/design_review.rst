@@ -112,3 +112,80 @@ shortest run that shows it.
      - The port table limits the AG source impedance to 50 Ohm up to 10 MHz, and every whole-filter bench
        drives AG through 50 Ohm.
      - every row bench (AG through 50 Ohm in the common bench fixture); rows f0_code0 and f0_code15
+
+Review of the first landed circuit
+----------------------------------
+
+The landed schematic was run at 28 crossings of the specification's ranges, with a finer tune grid, and
+then read again by a reviewer who ran mismatch at the coverage corners, capacitance added node by node,
+load steps and code steps. Each case below was checked against the run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The three first corners do not hold the worst f0. f0 falls with temperature at fixed passives, so
+       code 0 is highest at ff, -40 C, bcs, 3.6 V (1.432 MHz) and code 15 lowest at ss, 85 C, wcs, 3.0 V
+       (1.572 MHz), with margins of 1.2 % and 1.4 %.
+     - serious
+     - Two corners, slow_hot and fast_cold, added to the locked limits. Every row is met at all five
+       corners on the schematic before the core was drawn.
+     - every row at five corners, ``signoff run signoff/sylvect.toml``; crossings run (doc/crossings.rst)
+       finds no crossing outside the two
+   * - 13
+     - Layout capacitance at Y and X eats the code-15 margin, since it adds to C1 and C2.
+     - serious
+     - Y and X are kept in their own rows and tracks, and C1 is re-centred on the extracted core.
+     - rows f0_code0 and f0_code15 on the extracted core at five corners; extracted capacitance in the
+       README
+   * - 14
+     - IREF accuracy is not stated; f0 moves as the square root of IREF.
+     - moderate
+     - No design change. The datasheet is to state the IREF accuracy, AG offset and AG source impedance
+       that coverage allows.
+     - not built yet: the datasheet, listed in signoff/pending
+   * - 15
+     - The BP phase at f0 carries 11 to 17 degrees of excess lag, so a model without the buffer pole and
+       the node-2 pole misplaces f0.
+     - moderate
+     - The model is to take alpha(f) and a pole on beta.
+     - tune bench prints the BP phase at codes 0 and 15 at every corner; the model row is not built yet
+   * - 16
+     - Mismatch breaks coverage at the corners: 3 sigma at fast_cold, code 0, takes about 1.9 % against a
+       1.2 % margin.
+     - serious
+     - The references that all units share (IREF copy, PMOS and NMOS unit diodes and the copy between
+       them) hold 16 units' area instead of 2, placed inside the unit arrays, and C1 is re-centred.
+     - rows coverage_code0_mismatch and coverage_code15_mismatch (30 samples each); 200-sample runs
+       by ``make mismatch200``, recorded in the design notes
+   * - 17
+     - Capacitance at node 2 lowers f0 at code 15 about twice as much as at Y, and shrinks the span.
+     - serious
+     - N2 joins M2's drains, M3, M4 and the node-2 switches in two adjacent rows, with its tracks kept
+       away from Y. The extracted N2 capacitance is printed beside the estimate.
+     - extracted rows at five corners; README
+   * - 18
+     - f0 follows the Z load, by about +0.23 % per 100 fF at slow_hot, code 15.
+     - moderate
+     - No design change. The datasheet is to state the Z load range over which coverage holds.
+     - not built yet: the datasheet, listed in signoff/pending
+   * - 19
+     - A code change kicks the unit gate lines: NGATE rises 44 mV from code 0 to 15 and Z settles to
+       1 mV in 4.5 us.
+     - moderate
+     - No decoupling capacitor was added: the code changes only when the tuning loop steps it, and a
+       capacitor of the gate lines' own size would cost a large MIM area. The gate lines are now fed
+       through long-channel resistors from the 16-unit diodes, which filters them at f0. The datasheet is to
+       state the glitch and its settling.
+     - not built yet: the code-step bench, listed in signoff/pending
+   * - 20
+     - AG sinks up to 24 uA at code 15 in the heat, more than the 20 uA the port table stated.
+     - moderate
+     - The port table states 25 uA.
+     - the tune bench prints the AG sink current at code 15 at every corner (ag_sink_code15_ua)
