@@ -43,7 +43,7 @@ mismatch200:
 	signoff sim signoff/sylvect.toml cover_code0 --corner fast_cold --samples 200 -j 3 --out build/signoff/mismatch200_code0
 	signoff sim signoff/sylvect.toml cover_code15 --corner slow_hot --samples 200 -j 3 --out build/signoff/mismatch200_code15
 
-# Outside CI. Block benches and tune at the crossings of crossings/sylvect_crossings.toml, two at a time.
+# Outside CI. Block benches and tune at the crossings of crossings/sylvect_crossings.toml, four at a time.
 .PHONY: crossings
 crossings:
 	rm -rf build/crossings
@@ -52,7 +52,7 @@ crossings:
 	@status=0; \
 	for corner in $$(sed -n '/^\[\[corner\]\]/{n;s/^name = "\(.*\)"/\1/p}' crossings/sylvect_crossings.toml); do \
 		for bench in dac_block current_buffer_block voltage_buffer_block tune; do echo $$corner $$bench; done; \
-	done | xargs -n 2 -P 2 tclsh crossings/run.tcl || status=1; \
+	done | xargs -n 2 -P 4 tclsh crossings/run.tcl || status=1; \
 	tclsh crossings/table.tcl || status=1; \
 	exit $$status
 

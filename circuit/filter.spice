@@ -2,9 +2,9 @@
 .subckt sylvect_filter VDD VSS AG IREF D3 D2 D1 D0 VIN IIN Z ZSENSE
 Xcore VDD VSS AG IREF D3 D2 D1 D0 IIN X Z ZSENSE sylvect_core
 
-* C1, 19.8 pF, bottom plates on the driven VIN side
-* Trimmed against the cover benches so that the two coverage budgets (margin at the worst corner less
-* 3 sigma of 30 mismatch samples) come out equal, at about 0.6 % each on the schematic.
+* C1, 19.3 pF, bottom plates on the driven VIN side
+* Trimmed on the extracted core so that the two coverage budgets (margin at the worst corner less
+* 3 sigma of 30 mismatch samples) come out equal, at about 1.2 % each.
 XC1a IIN VIN cap_cmim w=56.7u l=56.7u
 XC1b IIN VIN cap_cmim w=56.7u l=56.7u
 XC1c IIN VIN cap_cmim w=56.7u l=56.7u

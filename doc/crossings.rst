@@ -17,7 +17,7 @@ Running it
 ----------
 
 ``make crossings`` runs ``signoff sim crossings/sylvect_crossings.toml BENCH --corner C --out
-build/crossings/C/BENCH`` for every bench and crossing, two at a time. Each run leaves the following in
+build/crossings/C/BENCH`` for every bench and crossing, four at a time. Each run leaves the following in
 build/crossings/C/:
 
 - BENCH.log, the console output of signoff sim

@@ -106,8 +106,87 @@ which code 15 moves more than code 0 then comes off the 1.28 % that the two budg
   2.7 us with the gate-line channels.
 - **The AG pin drives more than 20 uA in the heat.** The tune bench (one run a corner) reads
   ag_sink_code15_ua (current out of the AG pin into the AG source and the load at code 15) of 19.1 uA at
-  tt, 22.7 uA at slow_hot and 23.0 uA at fast_hot, above the 20 uA the README gives for AG. Cause: M1
-  passes 26 units of a PTAT current, 0.87 uA each at 85 C. Open: the README's figure, or the AG source's.
+  tt, 22.7 uA at slow_hot and 23.0 uA at fast_hot, above the 20 uA the README gave for AG. Cause: M1
+  passes 26 units of a PTAT current, 0.87 uA each at 85 C. Fix: none in the circuit. The README's port
+  table now asks the AG source to sink 25 uA.
+
+After the core was drawn and extracted, C1 was re-centred to four 56.7 um squares (19.3 pF). The
+30-sample rows on the extracted core (``signoff sim signoff/sylvect.toml cover_code0 --corner fast_cold``
+and ``cover_code15 --corner slow_hot``, 2026-12-24) then read:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Term, extracted core
+     - Code 0, fast_cold
+     - Code 15, slow_hot
+   * - Nominal f0 (tune bench)
+     - 1.4212 MHz, 2.03 % under the limit
+     - 1.5797 MHz, 1.92 % over the limit
+   * - Mean and sigma of 30 samples
+     - 1.4203 MHz, 0.30 %
+     - 1.5784 MHz, 0.22 %
+   * - Mean plus or minus 3 sigma
+     - 1.4330 MHz
+     - 1.5681 MHz
+   * - Budget left
+     - 17.0 kHz (1.17 %)
+     - 18.1 kHz (1.17 %)
+
+The layout term came out in favour at code 15. On the same C1 the extracted core reads 0.7 % lower
+than the schematic at code 15, slow_hot, but 1.6 % lower at code 0, fast_cold, so the span at the two
+corners grew and the two budgets together hold 2.3 % where the schematic held 1.3 %. Removing the
+wiring capacitance of N2 and of the node-2 groups from the extracted netlist lowers f0 at code 15,
+slow_hot, from 1.5602 to 1.5477 MHz (C1 at 57.4 um), so with the gate lines isolated from their diodes
+the capacitance at node 2 no longer costs span.
+
+Layout
+------
+
+The core is drawn by layout/sylvect_core.py in rows of kit PCells. Each row carries Metal2 tracks, one a
+net, over the devices or in a channel below them, and every net that spans rows has one Metal3 trunk in
+a bus on the left. ``signoff extract signoff/sylvect_core.toml`` gives the wiring capacitance that
+replaced the schematic's estimates (Y 50 fF, X 40 fF, N2 30 fF, Z 40 fF): Y 464 fF, X 572 fF, N2
+173 fF and Z 114 fF, counted to every other net. The groups add to Y and N2 when switched in, up to
+425 fF (Y_G0 to Y_G3) and 401 fF (N2_G0 to N2_G3) at code 15.
+
+- **Couplings in the voltage buffer raised f0 at code 15 by 7.5 %.** The first extracted core read
+  1.678 MHz at code 15, slow_hot, where the schematic read 1.572 MHz, and 1.046 against 1.037 MHz at
+  code 0 (tune bench). With only the grounded wiring capacitance kept, it read 1.569 MHz. Cause: the load
+  mirror sat in the bottom row, 300 um from the pair, so the mirror diode and the first-stage node ran
+  side by side in the bus (67 fF between them), and the first-stage node also coupled to Z and to D0.
+  The buffer's closed-loop response rose by about 0.3 dB at 2 to 4 MHz, which moves the flat BP peak
+  (Q near 0.35) by several percent. Fix: the mirror in a row of its own beside the pair, and the
+  first-stage node's track kept apart from the mirror diode and Z. The coupling fell to 1.3 fF, f0 at
+  code 15, slow_hot, to 1.560 MHz, and the loop bench reads 63.0 degrees at tt.
+- **Y and N2 tracks side by side.** The first track order in the common-gate rows put Y beside N2,
+  116 fF between them, which the node-2 gain (RD/ry, up to about 5) turns into a negative capacitance
+  at Y. Fix: Y and N2 tracks at the two ends of the 10 um fingers, and their trunks apart in the bus.
+  The coupling is now 42 fF, most of it between M2's own source and drain strips.
+- **X beside a Y group.** X ran next to Y_G3 in the NMOS array (72 fF), a path from the current buffer's
+  output back to its input once bit 3 is set. Fix: X between VSS and the NMOS diode track.
+- **One device object placed twice.** The load mirror was listed as the same two objects twice, so two
+  halves were drawn without vias (kit DRC M1.d, small Metal1 areas). Fix: four separate devices.
+- **Contacts merged into bars.** Where the ring's tap column crossed a row's tap strip, the two contact
+  rows touched and read as contact bars (CntB.a, CntB.b2, Cnt.b). Fix: each keeps its contacts clear of
+  the other's.
+- **N-well ties too close to the well edge.** NW.e1 wants 0.62 um of N-well round an N+ tie in thick
+  oxide; the first wells gave 0.3 um. Fix: 0.7 um round every tie, and the pair's and follower's
+  wells 1.5 um past their devices.
+- **Small Metal2, Metal3 and Metal4 areas.** A gate leg marked its net at the finger's edge, so the
+  track stopped short of the via at the finger centre, and a port trunk used in one row had no length
+  (M2.d, M3.d). The via stack to the Cc plates had bare Metal4 pads (M4.d). Fix: tracks and trunks of a
+  least length, and the via at the leg's own x, and 0.42 um pads at the Cc vias.
+- **Dummies not dropped by LVS.** Dummies with their gate on the gate line and source and drain on the
+  rail came out as extra devices. Fix: every dummy ties its gate to its own rail strip, so it is shorted
+  and dropped.
+- **A dummy inside a row shorted the PMOS gate line to VDD.** Its gate tie reached up to the gate line
+  over it. Fix: dummies inside a row, and the reference halves whose gate is not the line, take their
+  gate bar below the active.
+- **Reference halves miscounted.** The first PMOS map held 18 halves of the PMOS diode and of its copy
+  and 6 of the N1 group of 8 units, which LVS reported as W = 360 um against 320 um. Fix: the map
+  recounted; every group's count is checked against the schematic by LVS.
 
 Voltage buffer
 --------------

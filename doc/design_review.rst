@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
 plan and worked concrete cases through it by hand. A second review of the plan added two cases later.
 Every fix below is in the circuit or the benches, and no limit was eased. The last column names the
 bench or run in this project that covers the case. Rows are run by ``signoff run signoff/sylvect.toml``
-at tt, slow_cold and fast_hot unless the row says otherwise.
+at the five corners (tt, slow_cold, fast_hot, slow_hot and fast_cold) on the extracted core unless the
+row says otherwise.
 
 First review
 ------------
@@ -99,10 +100,10 @@ shortest run that shows it.
        are judged on the schematic alone. About 1 pF of layout wiring at Y lengthens tau1 by some 5 % and
        moves f0 at code 15, slow_cold, by about 2.6 %, which is about the whole margin.
      - serious
-     - A configuration of kind analog for sylvect_core runs tune, loop and thd_bp with the extracted core
-       inside the filter against the same limits. It comes with the drawn core. The sign-off already reports
-       every row as met on the schematic only.
-     - not built yet: listed in signoff/pending
+     - The core is drawn (layout/sylvect_core.py) and every row of sylvect runs on the extracted core.
+       A configuration of kind analog for sylvect_core adds DRC, LVS and f0_code15 on the extracted core.
+     - ``signoff run signoff/sylvect_core.toml`` (DRC, LVS, f0_code15 at five corners) and
+       ``signoff run signoff/sylvect.toml`` (every row, extracted)
    * - 11
      - The impedance of the AG source subtracts from ry, because the signal current returns to AG through
        R2 and M1 copies the AG movement to Y. A 200 Ohm AG source puts f0 at code 0, fast_hot, at

@@ -105,13 +105,12 @@ def vwire(spec, x, y1, y2, width=TRACK):
 class Device:
     """One kit PCell with its strips, fingers and the nets of its terminals."""
 
-    def __init__(self, kind, w, l, ng, source, drain, gate, name="", dummy=False, below=False):
+    def __init__(self, kind, w, l, ng, source, drain, gate, dummy=False, below=False):
         self.kind = kind
         self.dummy = dummy
         self.below = below
         self.w, self.l, self.ng = w, l, ng
         self.source, self.drain, self.gate = source, drain, gate
-        self.name = name
         self.finger = w / ng
         self.pitch = l + 0.38
         self.width = ng * self.pitch + 0.30
@@ -165,7 +164,7 @@ class Device:
             net = self.strip_net(index)
             y = tracks[net]
             if y > self.top_edge - 0.30 + 1e-6:
-                raise ValueError("track of %s above the strips of %s" % (net, self.name))
+                raise ValueError("track of %s above the strips of a %gu/%gu device" % (net, self.w, self.l))
             if y < self.y + 0.15:
                 box(METAL1, x - 0.08, y, x + 0.08, self.y + 0.01)
             via1(x, y)
@@ -410,10 +409,14 @@ def idac_half():
 
 bias_rows = [Row("n", [iref_half(), idac_half()], ["VSS", "IREF", "IDAC"], align="top"),
              Row("n", [idac_half(), iref_half()], ["VSS", "IREF", "IDAC"], align="top")]
+# buffer bias copy and the NMOS gate-line channel
 vbp_row = Row("n", [nmos(20, 20, 4, "VSS", "VBP", "IREF"), nmos(0.5, 20, 1, "NDIODE", "NGATE", "VDD")],
               ["VSS", "IREF", "VBP", "NDIODE", "NGATE", "VDD"], align="top")
+
 # The 1/4 um load mirror is split into two 0.5 um halves a side, ABBA.
 load_mirror = abba(nmos, (0.5, 4, 1, "VSS", "BUF_D1", "BUF_D1"), (0.5, 4, 1, "VSS", "BUF_N1", "BUF_D1"))
+
+# pin inverters and switch drivers
 logic_n = []
 for bit in range(4):
     logic_n.append(nmos(1, 0.5, 1, "VSS", "DB%d" % bit, "D%d" % bit))
@@ -421,7 +424,7 @@ for bit in range(4):
 small_n = Row("n", logic_n, ["VSS"] + bits("D%d") + bits("DB%d") + bits("DP%d"), align="top")
 
 # NMOS UNIT ARRAY
-# X keeps quiet neighbours (VSS and the gate line), away from Y and the Y groups.
+# X keeps quiet neighbours (VSS and the NMOS diode), away from Y and the Y groups.
 NMOS_TRACKS = ["VSS", "X", "NDIODE", "Y", "Y_G3", "Y_G2", "Y_G1", "Y_G0"]
 nmos_array = unit_rows("n", mirrored(NMOS_MAP), NMOS_CELLS, "VSS", "NGATE", NMOS_TRACKS)
 
@@ -462,8 +465,8 @@ for bit in range(4):
     logic_p.append(pmos(2, 0.5, 1, "VDD", "DB%d" % bit, "D%d" % bit))
     logic_p.append(pmos(2, 0.5, 1, "VDD", "DP%d" % bit, "DB%d" % bit))
 bias_p = Row("p", [
-    pmos(160, 2, 16, "NCOPY", "NDIODE", "NDIODE"),
-    pmos(0.5, 20, 1, "IDAC", "PGATE", "VSS"),
+    pmos(160, 2, 16, "NCOPY", "NDIODE", "NDIODE"),      # level shift
+    pmos(0.5, 20, 1, "IDAC", "PGATE", "VSS"),           # PMOS gate-line channel
     pmos(20, 2, 2, "VDD", "VBP", "VBP"),
     pmos(16, 2, 2, "VDD", "BUF_TAIL", "VBP"),
     pmos(140, 2, 14, "VDD", "Z", "VBP"),
@@ -542,8 +545,8 @@ def build():
             buffer_row.mark(net, x)
 
     compensation(follower.right + 4.0, buffer_row.y)
-    route()
-    box(TGO, -BUS_WIDTH - 2.0, -2.0, max(row.x1 for row in STACK) + RING + 3.0, max(row.y + row.top for row in STACK) + 3.0)
+    bus = route()
+    box(TGO, -bus - 2.0, -2.0, max(row.x1 for row in STACK) + RING + 3.0, max(row.y + row.top for row in STACK) + 3.0)
 
 
 def compensation(x, y):
@@ -579,11 +582,10 @@ def compensation(x, y):
 # track runs from the trunk to the last device on the net.
 PORTS = ["VDD", "VSS", "AG", "IREF", "D3", "D2", "D1", "D0", "Y", "X", "Z", "ZSENSE"]
 TRUNK_ORDER = ["Y", "AG", "N2", "VSS", "X", "N1", "VDD"]
-BUS_WIDTH = 0.0
 
 
 def route():
-    global BUS_WIDTH
+    # Returns the width of the bus.
     uses = {}
     for row in STACK:
         for net, (low, high) in row.reach.items():
@@ -593,7 +595,6 @@ def route():
     trunked = [net for net in uses if len(uses[net]) > 1 or net in PORTS]
     ordered = [net for net in TRUNK_ORDER if net in trunked] + sorted(net for net in trunked if net not in TRUNK_ORDER)
     trunk_x = {net: -2.20 - i * TRACK_PITCH for i, net in enumerate(ordered)}
-    BUS_WIDTH = 2.20 + len(ordered) * TRACK_PITCH
 
     for net, spans in uses.items():
         for y, low, high in spans:
@@ -605,13 +606,11 @@ def route():
             ys = [y for y, _, _ in spans]
             vwire(METAL3, trunk_x[net], min(ys) - 0.145, max(max(ys), min(ys) + 0.40) + 0.145)
 
-    top_y = max(max(y for y, _, _ in uses[net]) for net in PORTS)
     for net in PORTS:
         y = max(y for y, _, _ in uses[net])
         label(METAL3, trunk_x[net] - TRACK / 2, y - 0.145, trunk_x[net] + TRACK / 2, y + 0.145, net)
+    return 2.20 + len(ordered) * TRACK_PITCH
 
 
-if __name__ == "__main__" or True:
-    build()
-    out = globals().get("out", "build/gds/sylvect_core.gds")
-    layout.write(out)
+build()
+layout.write(globals().get("out", "build/gds/sylvect_core.gds"))
