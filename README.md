@@ -29,7 +29,7 @@ steady over temperature.
 | sylvect_dac_arrays | circuit/dac_arrays.spice | the four unit arrays, typed out by circuit/dac_arrays.tcl |
 | sylvect_current_buffer | circuit/current_buffer.spice | M1, M2, the node-2 diode and its mirror to X |
 | sylvect_voltage_buffer | circuit/voltage_buffer.spice | PMOS pair, NMOS mirror load, PMOS follower, Cc |
-| sylvect_core | circuit/core.spice | the blocks above with estimated wire loads |
+| sylvect_core | circuit/core.spice | the blocks above; the drawn core, from layout/sylvect_core.py |
 | sylvect_filter, sylvect | circuit/filter.spice | core, C1 and C2 (cap_cmim), R2 (rppd); sylvect ties ZSENSE to Z |
 
 ## Ports of sylvect
@@ -37,7 +37,7 @@ steady over temperature.
 | Port | Function | Level |
 |---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V |
-| AG | analog ground | VDD/2, source impedance at most 50 Ohm up to 10 MHz, sinks up to 20 uA |
+| AG | analog ground | VDD/2, source impedance at most 50 Ohm up to 10 MHz; the source must sink the 25 uA that leaves the pin (23.0 uA at code 15, fast_hot) |
 | IREF | reference current | 10 uA x T/300.15 K into the pin, from a source at VDD |
 | D3..D0 | tuning code, D3 the MSB | 3.3 V CMOS, always driven; code 0 gives the lowest f0 |
 | VIN | BP input, through C1 | driven through 50 Ohm |
