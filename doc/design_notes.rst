@@ -2,7 +2,9 @@ Design notes
 ============
 
 These notes keep the design failures met while the circuit was brought up, each with its cause and the
-fix that went in. Figures name the run that made them. All figures here come from the schematic.
+fix that went in. Figures name the run that made them. Figures before the section on the extracted
+coverage budget come from the schematic, and those after it from the extracted core unless they say
+otherwise.
 
 Tuning and coverage
 -------------------

@@ -3,7 +3,7 @@
 Sylvect is an electronically tuned second-order low-pass and band-pass filter IP, the channel filter of a
 low-IF receiver on IHP SG13G2. One second-generation voltage conveyor (VCII-) with C1, C2 and R2 makes
 the filter. The input resistance ry of a common-gate stage at the Y port takes the place of a resistor,
-and a 4-bit binary-weighted control-current DAC sets ry, so the code tunes f0 from about 1.21 MHz
+and a 4-bit binary-weighted control-current DAC sets ry, so the code tunes f0 from about 1.20 MHz
 (code 0) to 1.85 MHz (code 15) at the typical corner. A voltage at VIN gives the BP output and a current
 at IIN the LP output, both at the low-impedance Z port. It runs from one 3.0 to 3.6 V supply on sg13_hv
 devices, with the analog ground AG and a PTAT reference current IREF from the bench, so that ry holds
@@ -37,7 +37,7 @@ steady over temperature.
 | Port | Function | Level |
 |---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V |
-| AG | analog ground | VDD/2, source impedance at most 50 Ohm up to 10 MHz; the source must sink the 25 uA that leaves the pin (23.0 uA at code 15, fast_hot) |
+| AG | analog ground | VDD/2, source impedance at most 50 Ohm up to 10 MHz; the source must sink up to 25 uA that leaves the pin (the tune bench reads 23.0 uA at code 15, fast_hot) |
 | IREF | reference current | 10 uA x T/300.15 K into the pin, from a source at VDD |
 | D3..D0 | tuning code, D3 the MSB | 3.3 V CMOS, always driven; code 0 gives the lowest f0 |
 | VIN | BP input, through C1 | driven through 50 Ohm |
@@ -47,34 +47,115 @@ steady over temperature.
 The AG source impedance matters: it subtracts from ry, so a 200 Ohm source raises f0 at code 0 by about
 4 % at the fast corner (see the design review).
 
-## Results at the typical corner
+## Results
 
-All figures come from the schematic (transistors of the core with estimated wire loads, kit C1, C2 and
-R2), in the run `signoff run signoff/sylvect.toml` of 2026-12-24, at tt (3.3 V, 27 C). The core is not
-drawn yet, so no figure here is extracted.
+Every figure below is from the run of `bash .ci/run` on a clean clone on 2026-12-24 (commit 42ac5cb), in
+which `signoff run signoff/sylvect.toml` simulated the whole filter with the drawn core extracted by
+`signoff extract` (transistors with their layout junctions and wiring capacitance) and the kit's C1, C2
+and R2. Each row is held at every corner unless its limit names one; the worst corner is given.
 
-| Row | Limit | tt | Bench |
-|---|---|---|---|
-| BP f0, code 0 | at most 1.45 MHz (every corner) | 1.209 MHz | tune |
-| BP f0, code 15 | at least 1.55 MHz (every corner) | 1.850 MHz | tune |
-| Largest step between adjacent codes | at most 5 % | 4.43 % | tune |
-| Codes whose f0 does not rise | 0 | 0 | tune |
-| Span, f0 at code 15 over code 0 (stretch) | at least 1.40 | 1.530 | tune |
-| sigma(f0)/f0 at code 8, 30 samples | at most 2 % | 0.51 % | match |
-| Z offset at code 15, mean and 3 sigma, 30 samples | within 20 mV | 6.9 mV | offset |
-| Z buffer phase margin | at least 50 deg | 63.6 deg (crossover 9.4 MHz) | loop |
-| Start-up, settling to 1 mV after the supply ramp | at most 50 us | 0.87 us | startup |
-| BP THD at f0, 20 mVpp, worst of codes 0, 8, 15 | at most 3 % | 1.75 % | thd_bp |
-| LP THD at f0, 2 uApp (stretch) | at most 2 % | 1.17 % | thd_lp |
-| Power at code 15 | at most 500 uW | 341 uW | power |
-| BP selectivity, code 8 | at least 6 dB | 10.6 dB | filter |
-| LP selectivity, code 8 | at least 30 dB | 47.8 dB | filter |
-| Model f0 against transistors | within 3 % | not built yet | model |
+| Row | Limit | Worst, extracted | Corner | Bench |
+|---|---|---|---|---|
+| BP f0, code 0 | at most 1.45 MHz | 1.4212 MHz | fast_cold | tune |
+| BP f0, code 15 | at least 1.55 MHz | 1.5797 MHz | slow_hot | tune |
+| Largest step between adjacent codes | at most 5 % | 4.31 % | fast_cold | tune |
+| Codes whose f0 does not rise | 0 | 0 | every corner | tune |
+| Span, f0 at code 15 over code 0 (stretch) | at least 1.40 at tt | 1.541 | tt | tune |
+| sigma(f0)/f0 at code 8, 30 samples | at most 2 % at tt | 0.24 % | tt | match |
+| Z offset at code 15, mean and 3 sigma, 30 samples | within 20 mV at tt | -3.5 to 6.8 mV | tt | offset |
+| Z buffer phase margin | at least 50 deg | 60.2 deg | fast_cold | loop |
+| Start-up, settling to 1 mV after the supply ramp | at most 50 us | 11.7 us | slow_cold | startup |
+| BP THD at f0, 20 mVpp, worst of codes 0, 8, 15 | at most 3 % | 2.41 % | fast_cold | thd_bp |
+| LP THD at f0, 2 uApp (stretch) | at most 2 % | 1.55 % | fast_cold | thd_lp |
+| Power at code 15 | at most 500 uW at tt | 409 uW | tt | power |
+| BP selectivity, code 8 | at least 6 dB | 10.2 dB | slow_hot | filter |
+| LP selectivity, code 8 | at least 30 dB at tt | 47.6 dB | tt | filter |
+| BP f0, code 0, mean plus 3 sigma of 30 samples (own row) | at most 1.45 MHz at fast_cold | 1.4330 MHz | fast_cold | cover_code0 |
+| BP f0, code 15, mean minus 3 sigma of 30 samples (own row) | at least 1.55 MHz at slow_hot | 1.5681 MHz | slow_hot | cover_code15 |
+| Model f0 against transistors | within 3 % | not built yet | | model |
 
-Every row that the specification holds at every corner is also met at slow_cold and fast_hot in the same
-run.
-`signoff run` writes the whole table, with the worst corner of each row, to
-build/signoff/sylvect/spec/table.md.
+`signoff run signoff/sylvect.toml` ends SIGNOFF OPEN, because the model row is not built yet and stands
+in signoff/pending. In the same run `signoff run signoff/sylvect_core.toml` ends SIGNOFF PASS: zero DRC
+errors in the kit's deck, an LVS match, f0 at code 15 of 1.5797 MHz at slow_hot (least of the five
+corners) on the extracted core, and the planted layout fault caught. Both runs write their tables to
+build/signoff/NAME/spec/table.md.
+
+f0 at the five corners on the extracted core, in MHz:
+
+| Corner | Process, supply, temperature, passives | Code 0 | Code 15 | Largest step | Phase margin |
+|---|---|---|---|---|---|
+| tt | tt, 3.3 V, 27 C, typical | 1.2023 | 1.8531 | 4.28 % | 63.0 deg |
+| slow_cold | ss, 3.0 V, -40 C, wcs | 1.0452 | 1.5993 | 4.26 % | 64.7 deg |
+| fast_hot | ff, 3.6 V, 85 C, bcs | 1.4022 | 2.1748 | 4.29 % | 60.8 deg |
+| slow_hot | ss, 3.0 V, 85 C, wcs | 1.0328 | 1.5797 | 4.26 % | 65.1 deg |
+| fast_cold | ff, 3.6 V, -40 C, bcs | 1.4212 | 2.2098 | 4.31 % | 60.2 deg |
+
+The coverage budget at each end is the margin at its worst corner less three sigma of mismatch there:
+17.0 kHz (1.17 %) at code 0, fast_cold, and 18.1 kHz (1.17 %) at code 15, slow_hot, with C1 re-centred on
+the extracted core. The design notes give each term and its run. The crossings of the specification's
+ranges that the five corners leave out are in doc/crossings.rst; none of them reaches either end.
+
+### Schematic, before the core was drawn
+
+Before any layout work, `signoff run signoff/sylvect.toml` of 2026-12-24 (03:17 UTC, schematic with
+estimated wire loads, the first reference chain and C1 of 19.7 pF) met every row at all five corners:
+
+| Row | tt | slow_cold | fast_hot | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| BP f0, code 0 (MHz) | 1.2089 | 1.0498 | 1.4124 | 1.0370 | 1.4324 |
+| BP f0, code 15 (MHz) | 1.8498 | 1.5939 | 2.1765 | 1.5717 | 2.2159 |
+| Largest step (%) | 4.43 | 4.39 | 4.47 | 4.36 | 4.49 |
+| Phase margin (deg) | 63.6 | 65.1 | 61.6 | 65.7 | 60.8 |
+| Start-up (us) | 0.87 | 3.61 | 0.81 | 1.08 | 0.65 |
+| BP THD (%) | 1.75 | 2.09 | 1.59 | 1.34 | 2.49 |
+| LP THD, stretch (%) | 1.17 | 1.46 | 1.01 | 0.95 | 1.56 |
+| BP selectivity (dB) | 10.57 | 10.35 | 10.81 | 10.31 | 10.82 |
+
+At tt the same run read a span of 1.530, sigma(f0)/f0 of 0.51 %, an offset of -3.9 to 6.9 mV, 341 uW and
+47.8 dB of LP selectivity. The references that all units share were then enlarged to cut mismatch at the
+coverage corners, which raised the power to 409 uW (design notes, coverage under mismatch).
+
+## Layout
+
+![sylvect_core](doc/layout.png)
+
+The core (67,300 um2) is drawn by layout/sylvect_core.py, a KLayout script in Python, because KLayout
+has no Tcl binding. It places the kit's nmosHV, pmosHV and cmim PCells in rows and draws every wire. Each
+row has Metal2 tracks, one a net, and every net that spans rows has one Metal3 trunk in the bus on the
+left. From the bottom up:
+
+- the IREF diode and the DAC copy in halves, crossed over two rows, and the buffer bias copy
+- the pin inverters and switch drivers
+- the NMOS unit array (Y sink, X sink and the halves of the 16-unit NMOS diode), common centroid about its
+  centre unit, with dummies and a substrate guard ring
+- the Y switches, then M1 and M2 in sixteen 160/1 um pieces, ABBA over BAAB
+- M3 and M4 interdigitated, with the node-1 and node-2 switches beside them
+- the PMOS unit array (node 1, node 2, and the halves of the PMOS diode and its copy), common centroid,
+  with dummies and an N-well guard ring, in the VDD well with the rows above and below it
+- the PMOS bias, level shift and logic row
+- the buffer's input pair (ABBA, in the tail's well) and follower (in the Z well), Cc, and the load
+  mirror in halves (ABBA) in a row of its own beside the pair
+
+`make layout` writes build/gds/sylvect_core.gds and `make layout-png` redraws doc/layout.png from it with
+layout/plot_layout.py. No GDS is committed.
+
+The extracted wiring capacitance replaced the estimates that the schematic carried. Figures are the sum
+of every capacitor on the net in build/extracted/sylvect_core.spice, written by `signoff extract
+signoff/sylvect_core.toml` on 2026-12-24, to ground and to other nets:
+
+| Net | Estimate in the schematic | Extracted |
+|---|---|---|
+| Y | 50 fF | 464 fF |
+| X | 40 fF | 572 fF |
+| N2 | 30 fF | 173 fF |
+| Z | 40 fF | 114 fF |
+
+The group nodes join Y and N2 when their switches are on, which adds up to 425 fF (Y_G0 to Y_G3) and
+401 fF (N2_G0 to N2_G3) at code 15.
+
+`make rules` measures two of the kit's rules on the built GDS with our own script (layout/rules.py). On
+that GDS it reads 8.9 um as the farthest any part of an N+ area outside a well lies from a substrate tie
+(LU.b, at most 20 um), and finds no line wide enough to bring in the wide-metal spacing rules.
 
 ## Origin of the technique
 
@@ -98,14 +179,24 @@ The project needs these tools on the machine:
 - `signoff`, the project's sign-off command. The last line of a run is its verdict, and only
   SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 - ngspice 45 with OSDI, and the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk).
-- Tcl 8.6 (`tclsh`) and GNU make.
+- KLayout 0.30 with the kit's PCell library, Magic and Netgen (for the sign-off's DRC, LVS and extraction),
+  and Python 3 with KLayout's Python module (layout/rules.py and its tests).
+- Tcl 8.6 (`tclsh`), GNU make and patch.
+
+Sylvect has no synthesised logic: the code comes from pins. A frequency-locked loop that sets the code
+against a reference clock is later work.
 
 ## Use
 
 | Command | What it does |
 |---|---|
+| `make layout` | draws the core into build/gds/sylvect_core.gds |
 | `make tune` | the tune bench at tt, printing f0 for every code, the largest step and the span |
-| `make test` | regenerates the DAC arrays, runs the measurement tests, prints the open items and runs `signoff run` on every configuration in signoff/ |
+| `make rules` | our own LU.b and wide-metal measurement on the built core |
+| `make test` | regenerates the DAC arrays, draws the core, runs the measurement tests and the rule measurement, prints the open items and runs `signoff run` on every configuration in signoff/ |
+| `make crossings` | outside CI: the block benches and tune at 17 crossings, and the table in doc/crossings.rst |
+| `make mismatch200` | outside CI: the two coverage rows with 200 mismatch samples each |
+| `make sensitivity` | outside CI: sigma(f0) with mismatch on in one group of devices at a time, on the schematic |
 | `signoff sim signoff/sylvect.toml BENCH --corner CORNER` | one bench at one corner, while designing |
 
 CI (`.ci/run`) installs what is missing and calls `make test`.
@@ -117,7 +208,8 @@ signoff/pending lists every row, part and fault that is not met or not built yet
 
 ## CI time
 
-A whole `bash .ci/run` on a clean clone took 81 s on this 8-core machine (2026-12-24), of which the
-`signoff run` took 80 s for about 80 ngspice runs. One transient, the 110 us start-up run at tt, took
-9.7 s (`signoff sim signoff/sylvect.toml startup --corner tt`), and each THD bench takes about 30 s for its
-three codes.
+A whole `bash .ci/run` on a clean clone, with an empty HOME, took 892 s on this 8-core machine
+(2026-12-24, commit 42ac5cb). Of that, `signoff run signoff/sylvect.toml` took about 12 minutes for its
+rows at five corners and four 30-sample rows on the extracted core (the spec check alone 710 s), and
+`signoff run signoff/sylvect_core.toml` about 2.5 minutes for DRC, LVS, extraction, f0 at code 15 at five
+corners and the layout fault.
