@@ -2,9 +2,9 @@ Design notes
 ============
 
 These notes keep the design failures met while the circuit was brought up, each with its cause and the
-fix that went in. Figures name the run that made them. Figures before the section on the extracted
-coverage budget come from the schematic, and those after it from the extracted core unless they say
-otherwise.
+fix that went in. Figures name the run that made them. Figures come from the schematic up to the
+paragraph that re-centres C1 on the extracted core, and from the extracted core after it, unless they
+say otherwise.
 
 Tuning and coverage
 -------------------
