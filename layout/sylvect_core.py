@@ -337,7 +337,8 @@ def pmos(w, l, ng, source, drain, gate, dummy=False, below=False):
 
 
 # NMOS unit array, point-symmetric about its centre unit. Rows 6 to 10 mirror rows 4 to 0.
-# R are the halves of the 16-unit NMOS diode, D dummies.
+# R are the halves of the 16-unit NMOS diode, D dummies. The eleventh Y and X units, which have no
+# partner, sit either side of the centre.
 NMOS_MAP = [
     "Y  R  G3 R  X",
     "R  X  G2 Y  R",
@@ -351,7 +352,8 @@ for bit in range(4):
     NMOS_CELLS["G%d" % bit] = ("Y_G%d" % bit, "NGATE")
 
 # PMOS unit array, point-symmetric about its centre unit. Rows 5 to 8 mirror rows 3 to 0.
-# P are the halves of the 16-unit PMOS diode, C of its copy, D dummies.
+# P are the halves of the 16-unit PMOS diode, C of its copy, D dummies. The eleventh node-1 unit and
+# the single node-2 unit, which have no partner, sit either side of the centre.
 PMOS_MAP = [
     "A  P  13 C  23 P  A  D  22",
     "C  23 P  12 A  C  13 P  23",
