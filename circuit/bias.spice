@@ -11,7 +11,7 @@ XMVBP VBP IREF VSS VSS sg13_hv_nmos w=20u l=20u ng=4
 XMPBP VBP VBP VDD VDD sg13_hv_pmos w=20u l=2u ng=2
 
 * DAC REFERENCE
-* 4.608 diode fingers for 16 Iu = 11.7 uA, which also absorbs its higher drain voltage. Eight times the
-* first cut's area, because with 2 Iu this copy gave a quarter of the shared-reference variance of f0.
-XMDAC IDAC IREF VSS VSS sg13_hv_nmos w=46.08u l=20u ng=8 ; eight 5.76 um fingers, the first cut's finger eight times
+* 9.216 diode fingers' width for 16 Iu = 11.7 uA, which also absorbs its higher drain voltage. A copy for
+* 2 Iu gave a quarter of the shared-reference variance of f0.
+XMDAC IDAC IREF VSS VSS sg13_hv_nmos w=46.08u l=20u ng=8
 .ends

@@ -26,7 +26,7 @@ XPCOPY4 NCOPY IDAC VDD VDD sg13_hv_pmos w=40u l=4u ng=4 ; as XPCOPY0
 XPCOPY5 NCOPY IDAC VDD VDD sg13_hv_pmos w=40u l=4u ng=4 ; as XPCOPY0
 XPCOPY6 NCOPY IDAC VDD VDD sg13_hv_pmos w=40u l=4u ng=4 ; as XPCOPY0
 XPCOPY7 NCOPY IDAC VDD VDD sg13_hv_pmos w=40u l=4u ng=4 ; as XPCOPY0
-XPSHIFT NDIODE NDIODE NCOPY VDD sg13_hv_pmos w=160u l=2u ng=16 ; level shift only: the first cut's W/L per unit of current, at half the length
+XPSHIFT NDIODE NDIODE NCOPY VDD sg13_hv_pmos w=160u l=2u ng=16 ; level shift only, W/L scaled with its current
 XNREF0 NDIODE NDIODE VSS VSS sg13_hv_nmos w=8u l=20u ng=2 ; two units' fingers (4 um each), so the sinks copy 1:1
 XNREF1 NDIODE NDIODE VSS VSS sg13_hv_nmos w=8u l=20u ng=2 ; as XNREF0
 XNREF2 NDIODE NDIODE VSS VSS sg13_hv_nmos w=8u l=20u ng=2 ; as XNREF0

@@ -153,8 +153,8 @@ signoff/sylvect_core.toml` on 2026-12-24, to ground and to other nets:
 The group nodes join Y and N2 when their switches are on, which adds up to 425 fF (Y_G0 to Y_G3) and
 401 fF (N2_G0 to N2_G3) at code 15.
 
-`make rules` measures two of the kit's rules on the built GDS with our own script (layout/rules.py). On
-that GDS it reads 8.9 um as the farthest any part of an N+ area outside a well lies from a substrate tie
+`make rules` measures two of the kit's rules on the built GDS with our own script (layout/rules.py). In
+the CI run above it reads 8.9 um as the farthest any part of an N+ area outside a well lies from a substrate tie
 (LU.b, at most 20 um), and finds no line wide enough to bring in the wide-metal spacing rules.
 
 ## Origin of the technique
