@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist layout layout-png tune test unit signoff pending clean sensitivity mismatch200
+.PHONY: all netlist layout layout-png model tune test unit signoff pending clean sensitivity mismatch200
 
 all: test
 
@@ -18,6 +18,13 @@ layout:
 layout-png: layout
 	$(KLAYOUT) -r layout/plot_layout.py -rd gds=build/gds/sylvect_core.gds -rd png=doc/layout.png
 
+# Verilog-A VCII for the model bench and the long sweeps
+model: build/model/sylvect_vcii.osdi
+
+build/model/sylvect_vcii.osdi: model/sylvect_vcii.va
+	mkdir -p build/model
+	openvaf model/sylvect_vcii.va -o $@
+
 tune:
 	signoff sim signoff/sylvect.toml tune --corner tt
 
@@ -31,7 +38,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test: netlist layout unit rules-test rules pending signoff
+test: netlist layout model unit rules-test rules pending signoff
 
 # Outside CI. sigma of f0 with mismatch on in one group of devices at a time, at the two coverage corners.
 sensitivity:
@@ -42,6 +49,18 @@ sensitivity:
 mismatch200:
 	signoff sim signoff/sylvect.toml cover_code0 --corner fast_cold --samples 200 -j 3 --out build/signoff/mismatch200_code0
 	signoff sim signoff/sylvect.toml cover_code15 --corner slow_hot --samples 200 -j 3 --out build/signoff/mismatch200_code15
+
+# Outside CI. THD against input level on the model at every corner, with one transistor point each at tt.
+.PHONY: sweeps
+sweeps: model
+	rm -rf build/sweeps
+	mkdir -p build/sweeps
+	echo "make sweeps, $$(date -u '+%Y-%m-%d %H:%M UTC'), commit $$(git rev-parse --short HEAD)" > build/sweeps/run.txt
+	@status=0; \
+	for corner in tt slow_cold fast_hot slow_hot fast_cold; do echo $$corner; done | \
+		xargs -P 5 -I CORNER signoff sim signoff/sylvect.toml sweeps --corner CORNER --out build/sweeps/CORNER || status=1; \
+	tclsh doc/sweeps.tcl || status=1; \
+	exit $$status
 
 # Outside CI. Block benches and tune at the crossings of crossings/sylvect_crossings.toml, four at a time.
 .PHONY: crossings
@@ -66,3 +85,13 @@ rules-test:
 
 clean:
 	rm -rf build
+
+# Outside CI. Plots in doc/img from the responses, tune and startup_wave benches, extracted.
+# thd_sweep.png needs build/sweeps/thd.txt from the THD sweeps, and the target fails until it exists.
+.PHONY: datasheet
+datasheet:
+	signoff sim signoff/sylvect.toml responses --corner tt --out build/datasheet/responses
+	signoff sim signoff/sylvect.toml tune --corner tt,slow_cold,fast_hot,slow_hot,fast_cold -j 2 --out build/datasheet/tune
+	signoff sim signoff/sylvect.toml startup_wave --corner tt --out build/datasheet/startup
+	mkdir -p doc/img
+	gnuplot doc/plots/datasheet.gp

@@ -1,6 +1,11 @@
 namespace eval measure {}
 
 # TABLE INPUT
+# ngspice writes nan and inf for a failed measure, and Tcl reads both as doubles.
+proc measure::finite {word} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $word]
+}
+
 proc measure::read_table {path columns} {
     if {![file readable $path]} {
         error "missing input $path"
@@ -20,7 +25,7 @@ proc measure::read_table {path columns} {
             error "garbled line in $path: $line"
         }
         foreach field $fields {
-            if {![string is double -strict $field]} {
+            if {![measure::finite $field]} {
                 error "garbled number in $path: $line"
             }
         }
@@ -181,6 +186,9 @@ proc measure::read_waveform {path} {
 }
 
 proc measure::figure {name value} {
+    if {![measure::finite $value]} {
+        error "$name: '$value' is not a finite number"
+    }
     puts [format "%s = %.6g" $name $value]
 }
 

@@ -1,0 +1,122 @@
+source [file join [file dirname [info script]] .. bench post measure.tcl]
+
+if {[llength $argv] != 3} {
+    puts stderr "usage: tclsh doc/characteristics.tcl SIGNOFF_FOLDER RUN OUTPUT"
+    exit 2
+}
+lassign $argv folder run output
+set corners {tt slow_cold fast_hot slow_hot fast_cold}
+
+proc slurp {path} {
+    if {![file readable $path]} {
+        error "missing input $path"
+    }
+    set stream [open $path]
+    set text [read $stream]
+    close $stream
+    return $text
+}
+
+# One CSV line of values.csv: row, where, value, unit, netlist, with where quoted when it holds a comma.
+proc csv_fields {line} {
+    set fields {}
+    while {$line ne ""} {
+        if {[regexp {^"([^"]*)",?(.*)$} $line -> field line]} {
+            lappend fields $field
+        } elseif {[regexp {^([^,]*),?(.*)$} $line -> field line]} {
+            lappend fields $field
+        }
+    }
+    return $fields
+}
+
+# ROWS
+set values {}
+foreach line [lrange [split [string trim [slurp [file join $folder spec values.csv]]] \n] 1 end] {
+    set fields [csv_fields $line]
+    if {[llength $fields] < 4} {
+        error "garbled line in values.csv: $line"
+    }
+    lassign $fields row where value unit netlist
+    dict lappend values $row [list $where $value $netlist]
+}
+set text "# Electrical characteristics\n\n"
+append text "Written by doc/characteristics.tcl from $run. Min and max are over the corners and samples of\n"
+append text "each row, typ is the tt figure (none for a row of mismatch samples), and the view is the netlist that
+was simulated.\n\n"
+append text "| Row | Limit | Min | Typ | Max | Unit | Worst at | View | Status |\n|---|---|---|---|---|---|---|---|---|\n"
+# Row names by their about text, from the configuration and the limits it includes
+set row_of {}
+foreach config {signoff/sylvect.limits.toml signoff/sylvect.toml} {
+    set name ""
+    foreach line [split [slurp $config] \n] {
+        if {[string match {\[*} [string trim $line]]} {set name ""}
+        regexp {^name = "(.*)"$} $line -> name
+        if {$name ne "" && [regexp {^about = "(.*)"$} $line -> about]} {
+            dict set row_of $about $name
+        }
+    }
+}
+foreach line [split [slurp [file join $folder spec table.md]] \n] {
+    if {![string match "| *" $line] || [string match "| Row *" $line] || [string match "|---*" $line]} continue
+    set cells [lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}]
+    lassign $cells about limit worst unit where least greatest status
+    if {![dict exists $row_of $about]} {
+        error "table.md row '$about' is not a row of the configuration"
+    }
+    set row [dict get $row_of $about]
+    set typ ""
+    set view ""
+    if {[dict exists $values $row]} {
+        foreach entry [dict get $values $row] {
+            lassign $entry place value netlist
+            if {$place eq "tt"} {set typ [format %.5g $value]}
+            set view $netlist
+        }
+    }
+    append text "| $about | $limit | $least | $typ | $greatest | $unit | $where | $view | $status |\n"
+}
+
+# F0 FOR EVERY CODE
+append text "\n## f0 for every code\n\nBP f0 in MHz from the tune bench of the same run, extracted.\n\n"
+append text "| Code | [join $corners { | }] |\n|---[string repeat |--- [llength $corners]]|\n"
+set table {}
+foreach corner $corners {
+    foreach row [measure::read_table [file join $folder spec tune $corner f0.txt] 4] {
+        dict set table [expr {int([lindex $row 0])}] $corner [format %.4f [expr {[lindex $row 1] / 1e6}]]
+    }
+}
+for {set code 0} {$code < 16} {incr code} {
+    append text "| $code |"
+    foreach corner $corners {
+        append text " [dict get $table $code $corner] |"
+    }
+    append text "\n"
+}
+
+# MODEL PARAMETERS
+append text "\n## Model parameters\n\nFitted by the model bench (bench/model.tcl) of the same run at each corner.\n\n"
+set names {}
+foreach corner $corners {
+    set log [slurp [file join $folder spec model $corner command.log]]
+    foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $log] {
+        if {![measure::finite $value]} {
+            error "model bench at $corner printed $name = $value"
+        }
+        dict set model $name $corner $value
+        if {$name ni $names} {lappend names $name}
+    }
+}
+append text "| Parameter | [join $corners { | }] |\n|---[string repeat |--- [llength $corners]]|\n"
+foreach name $names {
+    if {[regexp {^f0_code\d+_(model|transistor)_mhz$} $name]} continue
+    append text "| $name |"
+    foreach corner $corners {
+        append text " [expr {[dict exists $model $name $corner] ? [format %.5g [dict get $model $name $corner]] : "-"}] |"
+    }
+    append text "\n"
+}
+
+set stream [open $output w]
+puts -nonewline $stream $text
+close $stream
