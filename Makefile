@@ -36,7 +36,7 @@ signoff:
 
 pending:
 	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi
 
 test: netlist layout model unit rules-test rules pending signoff
 
@@ -52,7 +52,7 @@ mismatch200:
 
 # Outside CI. THD against input level on the model at every corner, with one transistor point each at tt.
 .PHONY: sweeps
-sweeps: model
+sweeps: layout model
 	rm -rf build/sweeps
 	mkdir -p build/sweeps
 	echo "make sweeps, $$(date -u '+%Y-%m-%d %H:%M UTC'), commit $$(git rev-parse --short HEAD)" > build/sweeps/run.txt
@@ -86,12 +86,17 @@ rules-test:
 clean:
 	rm -rf build
 
-# Outside CI. Plots in doc/img from the responses, tune and startup_wave benches, extracted.
-# thd_sweep.png needs build/sweeps/thd.txt from the THD sweeps, and the target fails until it exists.
+# Outside CI. The datasheet's benches on the extracted core, three at a time on two threads each, and
+# the plots in doc/img. thd_sweep.png needs build/sweeps/thd.txt from 'make sweeps', and gnuplot
+# stops with an error, after the other plots, until it exists.
+CORNERS := tt,slow_cold,fast_hot,slow_hot,fast_cold
 .PHONY: datasheet
-datasheet:
-	signoff sim signoff/sylvect.toml responses --corner tt --out build/datasheet/responses
-	signoff sim signoff/sylvect.toml tune --corner tt,slow_cold,fast_hot,slow_hot,fast_cold -j 2 --out build/datasheet/tune
-	signoff sim signoff/sylvect.toml startup_wave --corner tt --out build/datasheet/startup
-	mkdir -p doc/img
+datasheet: layout
+	rm -rf build/datasheet
+	mkdir -p build/datasheet doc/img
+	echo "make datasheet, $$(date -u '+%Y-%m-%d %H:%M UTC'), commit $$(git rev-parse --short HEAD)" > build/datasheet/run.txt
+	printf '%s\n' "conditions fast_cold,slow_hot" "code_step tt,slow_cold" "tune $(CORNERS)" \
+		"noise $(CORNERS)" "psrr $(CORNERS)" "responses $(CORNERS)" "power $(CORNERS)" "startup_wave tt" | \
+		xargs -P 3 -L 1 sh -c 'signoff sim signoff/sylvect.toml $$0 --corner $$1 -j 2 --out build/datasheet/$$0 \
+			> build/datasheet/$$0.log 2>&1 || { echo "$$0 failed, see build/datasheet/$$0.log"; exit 255; }'
 	gnuplot doc/plots/datasheet.gp

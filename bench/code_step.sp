@@ -42,6 +42,7 @@ foreach low 0 7
   alterparam code_from = $low
   alterparam code_to = $high
   reset
+  save z
   tran 10n $stop 0 20n
 
 * Each step is judged against Z at the end of its own hold, just before the next edge.

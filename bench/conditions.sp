@@ -16,7 +16,7 @@ foreach code 0 15
   alterparam code = $code
   alterparam vin_ac = 1
   alterparam iref_error = 0
-  alterparam ag_source = 50
+  alterparam ag_source = 10
   reset
   save z agsrc
 
@@ -129,7 +129,7 @@ foreach code 0 15
     echo "f0_code{$code}_agsrc_{$resistance}ohm_mhz = $&f0_mhz"
     destroy all
   end
-  alterparam ag_source = 50
+  alterparam ag_source = 10
   reset
   save z
 

@@ -8,6 +8,7 @@ save z
 alterparam code = 15
 alterparam vin_ac = 1
 reset
+save z
 ac dec 100 300k 10meg
 let slope = deriv(vdb(z))
 meas ac f0 when slope=0

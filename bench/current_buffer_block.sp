@@ -38,6 +38,7 @@ save v(y) v(ag) v(x) v(n1) v(n2) i(vsense)
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $k
   reset
+  save v(y) v(ag) v(x) v(n1) v(n2) i(vsense)
   ac lin 1 100k 100k
   let ry = real(v(y) - v(ag)) / 1u / 1000
   set ry$k = "$&ry"
@@ -52,6 +53,7 @@ echo "step_0_1 = $&step_0_1"
 foreach k 0 1 8 15
   alterparam code = $k
   reset
+  save v(y) v(ag) v(x) v(n1) v(n2) i(vsense)
   op
   let vn1 = v(n1)
   let vn2 = v(n2)
@@ -92,6 +94,7 @@ end
 alterparam code = 0
 alterparam rin = 50
 reset
+save v(y) v(ag) v(x) v(n1) v(n2) i(vsense)
 tran 4.16667n 8.33333u 0 1n
 linearize v(y) v(ag) i(vsense)
 let npts = length(time)

@@ -11,6 +11,7 @@ alterparam code = 8
 * F0
 alterparam vin_ac = 1
 reset
+save z
 ac dec 100 300k 10meg
 let slope = deriv(vdb(z))
 meas ac f0 when slope=0
@@ -34,6 +35,7 @@ alterparam vin1 = 10m
 alterparam vin2 = 10m
 alterparam vin3 = 10m
 reset
+save z
 tran $step $stop 0 $step
 wrdata bp.txt v(z)
 
@@ -45,6 +47,7 @@ alterparam iin1 = 1u
 alterparam iin2 = 1u
 alterparam iin3 = 1u
 reset
+save z
 tran $step $stop 0 $step
 wrdata lp.txt v(z)
 .endc

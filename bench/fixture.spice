@@ -2,7 +2,7 @@
 .param code=0 vin_ac=0 iin_ac=0
 .param tone1=1meg tone2=1meg tone3=1meg
 .param vin1=0 vin2=0 vin3=0 iin1=0 iin2=0 iin3=0
-.param supply_start=1 ag_source=50
+.param supply_start=1 ag_source=10
 
 * SUPPLY, ANALOG GROUND, PTAT REFERENCE
 * Supply and AG ramp up in 10 us from supply_start. The reference source needs about 0.3 V of headroom,

@@ -11,6 +11,7 @@ Iprobe 0 z dc 0 ac 0
 save z zsense vprobe#branch
 alterparam code = 8
 reset
+save z zsense vprobe#branch
 
 * VOLTAGE INJECTION
 alter @vprobe[acmag] = 1

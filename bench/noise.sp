@@ -4,8 +4,6 @@ Sylvect noise bench: BP output noise at codes 0, 8 and 15
 Xdut vdd 0 ag iref d3 d2 d1 d0 vin iin z sylvect
 
 .control
-save z
-
 * ngspice refuses .noise under KLU, so Sparse 1.3 is set here whatever the options say.
 option sparse
 
@@ -15,6 +13,7 @@ foreach code 0 8 15
   alterparam code = $code
   alterparam vin_ac = 1
   reset
+  save z
   ac dec 100 300k 10meg
   let slope = deriv(vdb(z))
   let f0 = 0
@@ -37,7 +36,9 @@ foreach code 0 8 15
   set high = $&high
 
 * OUTPUT NOISE FROM F0/10 TO 10 F0
-* The sweep starts exactly one decade below f0, so point 100 of dec 100 is f0 itself.
+* The sweep starts exactly one decade below f0, so point 100 of dec 100 is f0 itself. A save list
+* leaves the noise analysis without data, so it is deleted first.
+  delete all
   noise v(z) vvin1 dec 100 $low $high
   setplot previous
   let points = length(onoise_spectrum)

@@ -12,6 +12,7 @@ foreach code 0 8 15
   alterparam code = $code
   alterparam vin_ac = 1
   reset
+  save z vdd
   ac dec 100 100k 10meg
   let slope = deriv(vdb(z))
   let f0 = 0
@@ -37,6 +38,7 @@ foreach code 0 8 15
 * reaches them too, as it would from logic on the same supply.
   alterparam vin_ac = 0
   reset
+  save z vdd
   op
   let supply_error = abs(v(vdd) - @vdd[dc])
   if supply_error gt 1e-6

@@ -7,6 +7,7 @@ Xdut vdd 0 ag iref d3 d2 d1 d0 vin iin z sylvect
 save z
 alterparam supply_start = 0
 reset
+save z
 
 * FINAL VALUE AT FULL SUPPLY
 op

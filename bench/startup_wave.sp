@@ -7,6 +7,7 @@ Xdut vdd 0 ag iref d3 d2 d1 d0 vin iin z sylvect
 set wr_singlescale
 alterparam supply_start = 0
 reset
+save z vdd ag
 * A reset drops the save list, so it is given after it.
 save z vdd ag
 

@@ -15,6 +15,7 @@ foreach code 0 8 15
   alterparam vin1 = 0
   alterparam iin1 = 0
   reset
+  save z
   ac dec 100 300k 10meg
   let slope = deriv(vdb(z))
   meas ac f0 when slope=0
@@ -29,6 +30,7 @@ foreach code 0 8 15
   alterparam tone1 = $&f0
   alterparam iin1 = 1u
   reset
+  save z
   tran $step $stop 0 $step
   wrdata wave$code v(z)
 end

@@ -13,6 +13,7 @@ while code < 16
   alterparam code = $&code
   alterparam vin_ac = 1
   reset
+  save z ag agsrc
   op
   let offset_mv = (v(z)-v(ag))*1e3
   set offset = $&offset_mv

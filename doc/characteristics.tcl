@@ -1,10 +1,10 @@
 source [file join [file dirname [info script]] .. bench post measure.tcl]
 
 if {[llength $argv] != 3} {
-    puts stderr "usage: tclsh doc/characteristics.tcl SIGNOFF_FOLDER RUN OUTPUT"
+    puts stderr "usage: tclsh doc/characteristics.tcl SIGNOFF_FOLDER RUN DATASHEET"
     exit 2
 }
-lassign $argv folder run output
+lassign $argv folder run datasheet
 set corners {tt slow_cold fast_hot slow_hot fast_cold}
 
 proc slurp {path} {
@@ -40,8 +40,7 @@ foreach line [lrange [split [string trim [slurp [file join $folder spec values.c
     lassign $fields row where value unit netlist
     dict lappend values $row [list $where $value $netlist]
 }
-set text "# Electrical characteristics\n\n"
-append text "Written by doc/characteristics.tcl from $run. Min and max are over the corners and samples of\n"
+set text "Written by doc/characteristics.tcl from $run. Min and max are over the corners and samples of\n"
 append text "each row, typ is the tt figure (none for a row of mismatch samples), and the view is the netlist that
 was simulated.\n\n"
 append text "| Row | Limit | Min | Typ | Max | Unit | Worst at | View | Status |\n|---|---|---|---|---|---|---|---|---|\n"
@@ -78,7 +77,7 @@ foreach line [split [slurp [file join $folder spec table.md]] \n] {
 }
 
 # F0 FOR EVERY CODE
-append text "\n## f0 for every code\n\nBP f0 in MHz from the tune bench of the same run, extracted.\n\n"
+append text "\n### f0 for every code\n\nBP f0 in MHz from the tune bench of the same run, extracted.\n\n"
 append text "| Code | [join $corners { | }] |\n|---[string repeat |--- [llength $corners]]|\n"
 set table {}
 foreach corner $corners {
@@ -95,7 +94,8 @@ for {set code 0} {$code < 16} {incr code} {
 }
 
 # MODEL PARAMETERS
-append text "\n## Model parameters\n\nFitted by the model bench (bench/model.tcl) of the same run at each corner.\n\n"
+set characteristics $text
+set text "Written by doc/characteristics.tcl from $run, fitted by its model bench (bench/model.tcl) at each\ncorner.\n\n"
 set names {}
 foreach corner $corners {
     set log [slurp [file join $folder spec model $corner command.log]]
@@ -117,6 +117,23 @@ foreach name $names {
     append text "\n"
 }
 
-set stream [open $output w]
+set parameters $text
+
+# SPLICE INTO THE DATASHEET
+# Each block replaces the lines between its two marker comments.
+proc splice {text name block} {
+    set begin "<!-- begin $name, written by doc/characteristics.tcl -->"
+    set end "<!-- end $name -->"
+    set first [string first $begin $text]
+    set last [string first $end $text]
+    if {$first < 0 || $last < $first} {
+        error "the datasheet has no $name markers"
+    }
+    return "[string range $text 0 [expr {$first + [string length $begin] - 1}]]\n$block\n[string range $text $last end]"
+}
+set text [slurp $datasheet]
+set text [splice $text characteristics $characteristics]
+set text [splice $text "model parameters" $parameters]
+set stream [open $datasheet w]
 puts -nonewline $stream $text
 close $stream

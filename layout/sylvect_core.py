@@ -466,13 +466,15 @@ logic_p = []
 for bit in range(4):
     logic_p.append(pmos(2, 0.5, 1, "VDD", "DB%d" % bit, "D%d" % bit))
     logic_p.append(pmos(2, 0.5, 1, "VDD", "DP%d" % bit, "DB%d" % bit))
+# VSS runs between Z and the code-pin tracks: with D0 next to Z, a code step coupled about 24 fF
+# into Z and gave glitches near 30 mV.
 bias_p = Row("p", [
     pmos(160, 2, 16, "NCOPY", "NDIODE", "NDIODE"),      # level shift
     pmos(0.5, 20, 1, "IDAC", "PGATE", "VSS"),           # PMOS gate-line channel
     pmos(20, 2, 2, "VDD", "VBP", "VBP"),
     pmos(16, 2, 2, "VDD", "BUF_TAIL", "VBP"),
     pmos(140, 2, 14, "VDD", "Z", "VBP"),
-] + logic_p, ["VDD", "NCOPY", "NDIODE", "IDAC", "PGATE", "VSS", "VBP", "BUF_TAIL", "Z"] + bits("D%d") + bits("DB%d") + bits("DP%d"), align="top")
+] + logic_p, ["VDD", "NCOPY", "NDIODE", "IDAC", "PGATE", "VBP", "BUF_TAIL", "Z", "VSS"] + bits("D%d") + bits("DB%d") + bits("DP%d"), align="top")
 
 # VOLTAGE BUFFER
 pair = abba(pmos, (40, 1, 4, "BUF_TAIL", "BUF_D1", "X"), (40, 1, 4, "BUF_TAIL", "BUF_N1", "ZSENSE"))

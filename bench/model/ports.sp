@@ -22,6 +22,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $k
   alterparam iin_ac = 1
   reset
+  save iin x z ag vxhold#branch iref
   dc Iydc -DELTA DELTA DELTA
   let vy = v(iin) - v(ag)
   wrdata y_dc{$k}.txt vy v(iref)
@@ -36,6 +37,7 @@ alterparam code = 8
 alterparam iin_ac = 0
 alterparam vx_ac = 1
 reset
+save iin x z ag vxhold#branch iref
 ac dec 20 100k 100meg
 let yx = -i(vxhold)
 wrdata x_ac.txt real(yx) imag(yx) real(v(z)) imag(v(z))
@@ -44,6 +46,7 @@ wrdata x_ac.txt real(yx) imag(yx) real(v(z)) imag(v(z))
 alterparam vx_ac = 0
 alterparam iz_ac = 1
 reset
+save iin x z ag vxhold#branch iref
 ac lin 1 100k 100k
 let zz = v(z)
 wrdata z_ac.txt real(zz) imag(zz)

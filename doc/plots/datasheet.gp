@@ -57,7 +57,7 @@ reset
 
 # START-UP
 # startup.png: startup_wave bench at tt
-startup = runs . "/startup/spec/startup_wave/tt/startup.txt"
+startup = runs . "/startup_wave/spec/startup_wave/tt/startup.txt"
 eval style
 set output images . "/startup.png"
 set multiplot layout 2,1 title "Start-up from a 10 us supply ramp at tt, code 0, extracted core"
