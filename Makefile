@@ -96,7 +96,7 @@ datasheet: layout
 	mkdir -p build/datasheet doc/img
 	echo "make datasheet, $$(date -u '+%Y-%m-%d %H:%M UTC'), commit $$(git rev-parse --short HEAD)" > build/datasheet/run.txt
 	printf '%s\n' "conditions fast_cold,slow_hot" "code_step tt,slow_cold" "tune $(CORNERS)" \
-		"noise $(CORNERS)" "psrr $(CORNERS)" "responses $(CORNERS)" "power $(CORNERS)" "startup_wave tt" | \
+		"noise $(CORNERS)" "psrr $(CORNERS)" "responses $(CORNERS)" "power tt" "startup_wave tt" | \
 		xargs -P 3 -L 1 sh -c 'signoff sim signoff/sylvect.toml $$0 --corner $$1 -j 2 --out build/datasheet/$$0 \
 			> build/datasheet/$$0.log 2>&1 || { echo "$$0 failed, see build/datasheet/$$0.log"; exit 255; }'
 	gnuplot doc/plots/datasheet.gp

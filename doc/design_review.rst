@@ -39,9 +39,10 @@ First review
      - The model's f0 misses the transistors by more than 3 % at fast_hot, code 15, because Cy, the
        node-2 pole and the buffer response are not model parameters.
      - serious
-     - The model is to take Cy per code, one pole on beta and alpha(f). The block bench already shows that
-       Cy changes with the code, so a single Cy would not do.
-     - not built yet: model row, listed in signoff/pending
+     - The model (model/sylvect_vcii.va) takes ry, Cy, a Y-port pole and the bias current for each code,
+       one pole on beta, alpha(f) as a second-order closed loop at the load, rx, Cx and rz, all fitted to
+       the extracted core at each corner.
+     - model bench (bench/model.tcl), row model_f0 at every corner: @@MODELROW@@
    * - 4
      - The first tuning step has 10 % margin only, because IB and Iu came from separate mirror chains.
      - moderate
@@ -110,9 +111,12 @@ shortest run that shows it.
        1.469 MHz (tune bench with AG through 200 Ohm, against 1.412 MHz through 50 Ohm and 1.396 MHz from
        an ideal source), above the 1.45 MHz limit.
      - serious
-     - The port table limits the AG source impedance to 50 Ohm up to 10 MHz, and every whole-filter bench
-       drives AG through 50 Ohm.
-     - every row bench (AG through 50 Ohm in the common bench fixture); rows f0_code0 and f0_code15
+     - The port table first limited the AG source to 50 Ohm, and a stiff source then failed coverage at
+       slow_hot. The filter now holds about 40 Ohm of rppd (RAG) between the AG pin and the core, C2 and
+       R2, and the benches drive AG through 10 Ohm. The datasheet states the AG source range that
+       coverage allows.
+     - every row bench (AG through 10 Ohm in the common bench fixture); conditions bench at fast_cold and
+       slow_hot in ``make datasheet`` (2026-12-24, commit 33018a6): @@AGROW@@
 
 Review of the first landed circuit
 ----------------------------------
@@ -148,15 +152,17 @@ load steps and code steps. Each case below was checked against the run that show
    * - 14
      - IREF accuracy is not stated; f0 moves as the square root of IREF.
      - moderate
-     - No design change. The datasheet is to state the IREF accuracy, AG offset and AG source impedance
-       that coverage allows.
-     - not built yet: the datasheet, listed in signoff/pending
+     - No design change. The datasheet states the IREF accuracy, AG offset and AG source impedance that
+       coverage allows.
+     - conditions bench at fast_cold and slow_hot in ``make datasheet`` (2026-12-24, commit 33018a6):
+       @@IREFROW@@
    * - 15
      - The BP phase at f0 carries 11 to 17 degrees of excess lag, so a model without the buffer pole and
        the node-2 pole misplaces f0.
      - moderate
-     - The model is to take alpha(f) and a pole on beta.
-     - tune bench prints the BP phase at codes 0 and 15 at every corner; the model row is not built yet
+     - The model takes alpha(f) and a pole on beta, and a pole on the Y port's channel current.
+     - model bench prints the model's and the transistors' BP phase at f0 at codes 0 and 15 beside
+       model_f0, at every corner: @@PHASEROW@@
    * - 16
      - Mismatch breaks coverage at the corners: 3 sigma at fast_cold, code 0, takes about 1.9 % against a
        1.2 % margin.
@@ -174,17 +180,18 @@ load steps and code steps. Each case below was checked against the run that show
    * - 18
      - f0 follows the Z load, by about +0.23 % per 100 fF at slow_hot, code 15.
      - moderate
-     - No design change. The datasheet is to state the Z load range over which coverage holds.
-     - not built yet: the datasheet, listed in signoff/pending
+     - No design change. The datasheet states the Z load range over which coverage holds.
+     - conditions bench at fast_cold and slow_hot in ``make datasheet`` (2026-12-24, commit 33018a6):
+       @@LOADROW@@
    * - 19
      - A code change kicks the unit gate lines: NGATE rises 44 mV from code 0 to 15 and Z settles to
        1 mV in 4.5 us.
      - moderate
      - No decoupling capacitor was added: the code changes only when the tuning loop steps it, and a
        capacitor of the gate lines' own size would cost a large MIM area. The gate lines are now fed
-       through long-channel resistors from the 16-unit diodes, which filters them at f0. The datasheet is to
-       state the glitch and its settling.
-     - not built yet: the code-step bench, listed in signoff/pending
+       through long-channel resistors from the 16-unit diodes, which filters them at f0. The datasheet
+       states the glitch and its settling, which that filter lengthens to about 23 us for 0 to 15.
+     - code-step bench at tt and slow_cold in ``make datasheet`` (2026-12-24, commit 33018a6): @@STEPROW@@
    * - 20
      - AG sinks up to 24 uA at code 15 in the heat, more than the 20 uA the port table stated.
      - moderate

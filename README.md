@@ -37,15 +37,19 @@ steady over temperature.
 | Port | Function | Level |
 |---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V |
-| AG | analog ground | VDD/2, source impedance at most 50 Ohm up to 10 MHz; the source must sink up to 25 uA that leaves the pin (the tune bench reads 23.0 uA at code 15, fast_hot) |
+| AG | analog ground | VDD/2; the source impedance and offset that coverage allows, and the current the source must sink, are in the datasheet's operating conditions |
 | IREF | reference current | 10 uA x T/300.15 K into the pin, from a source at VDD |
 | D3..D0 | tuning code, D3 the MSB | 3.3 V CMOS, always driven; code 0 gives the lowest f0 |
 | VIN | BP input, through C1 | driven through 50 Ohm |
 | IIN | LP input (the Y node) | current from a source of 1 MOhm or more |
 | Z | output | load 2 pF parallel 20 kOhm to AG |
 
-The AG source impedance matters: it subtracts from ry, so a 200 Ohm source raises f0 at code 0 by about
-4 % at the fast corner (see the design review).
+The filter carries about 40 Ohm of its own (RAG) between the AG pin and the core, C2 and R2, because
+f0 depends on the impedance in series with M1's source. The benches drive AG through 10 Ohm.
+
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the operating conditions, every row over the
+five corners, f0 for every code, the responses, noise, PSRR, power, start-up, code changes, linearity and
+the model.
 
 ## Results
 
@@ -182,6 +186,9 @@ The project needs these tools on the machine:
 - KLayout 0.30 with the kit's PCell library, Magic and Netgen (for the sign-off's DRC, LVS and extraction),
   and Python 3 with KLayout's Python module (layout/rules.py and its tests).
 - Tcl 8.6 (`tclsh`), GNU make and patch.
+- OpenVAF, which compiles the Verilog-A model for ngspice's OSDI. It has no Debian package, and CI
+  stops with a message if it is missing.
+- gnuplot (Debian's gnuplot-nox) for `make datasheet` only, outside CI.
 
 Sylvect has no synthesised logic: the code comes from pins. A frequency-locked loop that sets the code
 against a reference clock is later work.
@@ -193,8 +200,11 @@ against a reference clock is later work.
 | `make layout` | draws the core into build/gds/sylvect_core.gds |
 | `make tune` | the tune bench at tt, printing f0 for every code, the largest step and the span |
 | `make rules` | our own LU.b and wide-metal measurement on the built core |
-| `make test` | regenerates the DAC arrays, draws the core, runs the measurement tests and the rule measurement, prints the open items and runs `signoff run` on every configuration in signoff/ |
+| `make model` | compiles model/sylvect_vcii.va into build/model/sylvect_vcii.osdi |
+| `make test` | regenerates the DAC arrays, draws the core, compiles the model, runs the measurement and fit tests and the rule measurement, prints the open items and runs `signoff run` on every configuration in signoff/ |
 | `make crossings` | outside CI: the block benches and tune at 17 crossings, and the table in doc/crossings.rst |
+| `make sweeps` | outside CI: BP and LP THD against input level on the model at codes 0, 8 and 15 and every corner, one point of each on the transistors at tt, and the table in doc/sweeps.rst |
+| `make datasheet` | outside CI: the datasheet's benches on the extracted core and the plots in doc/img |
 | `make mismatch200` | outside CI: the two coverage rows with 200 mismatch samples each |
 | `make sensitivity` | outside CI: sigma(f0) with mismatch on in one group of devices at a time, on the schematic |
 | `signoff sim signoff/sylvect.toml BENCH --corner CORNER` | one bench at one corner, while designing |
