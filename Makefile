@@ -67,7 +67,7 @@ sweeps: layout model
 crossings:
 	rm -rf build/crossings
 	mkdir -p build/crossings
-	echo "make crossings, $$(date -u '+%Y-%m-%d %H:%M UTC')" > build/crossings/run.txt
+	echo "make crossings, $$(date -u '+%Y-%m-%d %H:%M UTC'), commit $$(git rev-parse --short HEAD)" > build/crossings/run.txt
 	@status=0; \
 	for corner in $$(sed -n '/^\[\[corner\]\]/{n;s/^name = "\(.*\)"/\1/p}' crossings/sylvect_crossings.toml); do \
 		for bench in dac_block current_buffer_block voltage_buffer_block tune; do echo $$corner $$bench; done; \

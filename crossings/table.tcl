@@ -1,23 +1,15 @@
+source [file join [file dirname [info script]] .. bench post measure.tcl]
+
 set config crossings/sylvect_crossings.toml
 set limits_file signoff/sylvect.limits.toml
 set results [expr {[llength $argv] > 0 ? [lindex $argv 0] : "build/crossings"}]
 set output [expr {[llength $argv] > 1 ? [lindex $argv 1] : "crossings/table.rst"}]
 
-proc slurp {path} {
-    if {![file readable $path]} {
-        error "missing input $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # Each [[header]] table of a TOML file as a dict of its plain key = value lines.
 proc entries {path header} {
     set entries {}
     set inside 0
-    foreach line [split [slurp $path] \n] {
+    foreach line [split [measure::read_text $path] \n] {
         set line [string trim $line]
         if {[string match {\[*} $line]} {
             if {$inside} {
@@ -141,13 +133,13 @@ proc figures_of {corner bench} {
     }
     set base $results/$corner/$bench
     if {[file exists $base.failed]} {
-        return [list failed [string trim [slurp $base.failed]]]
+        return [list failed [string trim [measure::read_text $base.failed]]]
     }
     if {![file exists $base.txt]} {
         return [list absent {}]
     }
     set values {}
-    foreach line [split [slurp $base.txt] \n] {
+    foreach line [split [measure::read_text $base.txt] \n] {
         if {[string trim $line] eq ""} {
             continue
         }
@@ -206,7 +198,7 @@ proc table {title columns} {
 }
 
 # OUTPUT
-set stamp [string trim [slurp $results/run.txt]]
+set stamp [string trim [measure::read_text $results/run.txt]]
 set conditions [list ".. list-table:: Crossings" "   :header-rows: 1" "" \
     "   * - Crossing\n     - Transistors\n     - Supply (V)\n     - Temperature (C)\n     - Passives"]
 foreach corner $corners {

@@ -7,16 +7,6 @@ if {[llength $argv] != 3} {
 lassign $argv folder run datasheet
 set corners {tt slow_cold fast_hot slow_hot fast_cold}
 
-proc slurp {path} {
-    if {![file readable $path]} {
-        error "missing input $path"
-    }
-    set stream [open $path]
-    set text [read $stream]
-    close $stream
-    return $text
-}
-
 # One CSV line of values.csv: row, where, value, unit, netlist, with where quoted when it holds a comma.
 proc csv_fields {line} {
     set fields {}
@@ -32,7 +22,7 @@ proc csv_fields {line} {
 
 # ROWS
 set values {}
-foreach line [lrange [split [string trim [slurp [file join $folder spec values.csv]]] \n] 1 end] {
+foreach line [lrange [split [string trim [measure::read_text [file join $folder spec values.csv]]] \n] 1 end] {
     set fields [csv_fields $line]
     if {[llength $fields] < 4} {
         error "garbled line in values.csv: $line"
@@ -40,6 +30,19 @@ foreach line [lrange [split [string trim [slurp [file join $folder spec values.c
     lassign $fields row where value unit netlist
     dict lappend values $row [list $where $value $netlist]
 }
+# The configured netlist is the extracted core where the configuration names a layout.
+set first_line [lindex [split [measure::read_text [file join $folder netlists sylvect_core.spice]] \n] 0]
+set configured [expr {[string match "*extracted*" $first_line] ? "extracted" : "schematic"}]
+proc view {netlist row} {
+    if {$netlist eq "configured"} {
+        set netlist $::configured
+    }
+    if {$row eq "model_f0"} {
+        return "model against $netlist"
+    }
+    return $netlist
+}
+
 set text "Written by doc/characteristics.tcl from $run. Min and max are over the corners and samples of\n"
 append text "each row, typ is the tt figure (none for a row of mismatch samples), and the view is the netlist that
 was simulated.\n\n"
@@ -48,7 +51,7 @@ append text "| Row | Limit | Min | Typ | Max | Unit | Worst at | View | Status |
 set row_of {}
 foreach config {signoff/sylvect.limits.toml signoff/sylvect.toml} {
     set name ""
-    foreach line [split [slurp $config] \n] {
+    foreach line [split [measure::read_text $config] \n] {
         if {[string match {\[*} [string trim $line]]} {set name ""}
         regexp {^name = "(.*)"$} $line -> name
         if {$name ne "" && [regexp {^about = "(.*)"$} $line -> about]} {
@@ -56,7 +59,7 @@ foreach config {signoff/sylvect.limits.toml signoff/sylvect.toml} {
         }
     }
 }
-foreach line [split [slurp [file join $folder spec table.md]] \n] {
+foreach line [split [measure::read_text [file join $folder spec table.md]] \n] {
     if {![string match "| *" $line] || [string match "| Row *" $line] || [string match "|---*" $line]} continue
     set cells [lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}]
     lassign $cells about limit worst unit where least greatest status
@@ -70,7 +73,7 @@ foreach line [split [slurp [file join $folder spec table.md]] \n] {
         foreach entry [dict get $values $row] {
             lassign $entry place value netlist
             if {$place eq "tt"} {set typ [format %.5g $value]}
-            set view $netlist
+            set view [view $netlist $row]
         }
     }
     append text "| $about | $limit | $least | $typ | $greatest | $unit | $where | $view | $status |\n"
@@ -98,7 +101,7 @@ set characteristics $text
 set text "Written by doc/characteristics.tcl from $run, fitted by its model bench (bench/model.tcl) at each\ncorner.\n\n"
 set names {}
 foreach corner $corners {
-    set log [slurp [file join $folder spec model $corner command.log]]
+    set log [measure::read_text [file join $folder spec model $corner command.log]]
     foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $log] {
         if {![measure::finite $value]} {
             error "model bench at $corner printed $name = $value"
@@ -131,7 +134,7 @@ proc splice {text name block} {
     }
     return "[string range $text 0 [expr {$first + [string length $begin] - 1}]]\n$block\n[string range $text $last end]"
 }
-set text [slurp $datasheet]
+set text [measure::read_text $datasheet]
 set text [splice $text characteristics $characteristics]
 set text [splice $text "model parameters" $parameters]
 set stream [open $datasheet w]

@@ -42,7 +42,8 @@ First review
      - The model (model/sylvect_vcii.va) takes ry, Cy, a Y-port pole and the bias current for each code,
        one pole on beta, alpha(f) as a second-order closed loop at the load, rx, Cx and rz, all fitted to
        the extracted core at each corner.
-     - model bench (bench/model.tcl), row model_f0 at every corner: @@MODELROW@@
+     - model bench (bench/model.tcl), row model_f0 at every corner: 1.27
+       to 1.85 % in the CI run of 2026-12-24 (commit 8496d50), largest at slow_cold
    * - 4
      - The first tuning step has 10 % margin only, because IB and Iu came from separate mirror chains.
      - moderate
@@ -116,7 +117,8 @@ shortest run that shows it.
        R2, and the benches drive AG through 10 Ohm. The datasheet states the AG source range that
        coverage allows.
      - every row bench (AG through 10 Ohm in the common bench fixture); conditions bench at fast_cold and
-       slow_hot in ``make datasheet`` (2026-12-24, commit 33018a6): @@AGROW@@
+       slow_hot in ``make datasheet`` (2026-12-24, commit 33018a6): coverage holds for AG sources of 0 to 98 Ohm
+       with nominal f0, and 0 to 67 Ohm with the mismatch term taken off
 
 Review of the first landed circuit
 ----------------------------------
@@ -155,14 +157,16 @@ load steps and code steps. Each case below was checked against the run that show
      - No design change. The datasheet states the IREF accuracy, AG offset and AG source impedance that
        coverage allows.
      - conditions bench at fast_cold and slow_hot in ``make datasheet`` (2026-12-24, commit 33018a6):
-       @@IREFROW@@
+       IREF error -2.5 to +2.9 % with the mismatch term taken off (-3.8 to +4.5 % nominal), AG offset
+       of at least 100 mV either way
    * - 15
      - The BP phase at f0 carries 11 to 17 degrees of excess lag, so a model without the buffer pole and
        the node-2 pole misplaces f0.
      - moderate
      - The model takes alpha(f) and a pole on beta, and a pole on the Y port's channel current.
      - model bench prints the model's and the transistors' BP phase at f0 at codes 0 and 15 beside
-       model_f0, at every corner: @@PHASEROW@@
+       model_f0, at every corner: in the CI run of 2026-12-24 (commit
+       8496d50) the model lags the transistors by 2.0 to 2.5 degrees
    * - 16
      - Mismatch breaks coverage at the corners: 3 sigma at fast_cold, code 0, takes about 1.9 % against a
        1.2 % margin.
@@ -182,7 +186,8 @@ load steps and code steps. Each case below was checked against the run that show
      - moderate
      - No design change. The datasheet states the Z load range over which coverage holds.
      - conditions bench at fast_cold and slow_hot in ``make datasheet`` (2026-12-24, commit 33018a6):
-       @@LOADROW@@
+       Z load of at least 1.38 pF and 11.1 kOhm with the mismatch term taken off, up to at least 3 pF
+       and 100 kOhm
    * - 19
      - A code change kicks the unit gate lines: NGATE rises 44 mV from code 0 to 15 and Z settles to
        1 mV in 4.5 us.
@@ -191,7 +196,9 @@ load steps and code steps. Each case below was checked against the run that show
        capacitor of the gate lines' own size would cost a large MIM area. The gate lines are now fed
        through long-channel resistors from the 16-unit diodes, which filters them at f0. The datasheet
        states the glitch and its settling, which that filter lengthens to about 23 us for 0 to 15.
-     - code-step bench at tt and slow_cold in ``make datasheet`` (2026-12-24, commit 33018a6): @@STEPROW@@
+     - code-step bench at tt and slow_cold in ``make datasheet`` (2026-12-24, commit 33018a6): 0 to 15
+       gives -17.1 mV and settles to 1 mV in 23.1 us at tt (26.0 us at slow_cold); one LSB gives at
+       most 8.2 mV and 1.04 us
    * - 20
      - AG sinks up to 24 uA at code 15 in the heat, more than the 20 uA the port table stated.
      - moderate

@@ -25,17 +25,10 @@ proc crossing {points limit} {
     return "above [format %g $input]"
 }
 
-proc slurp {path} {
-    set stream [open $path]
-    set text [read $stream]
-    close $stream
-    return [string trim $text]
-}
-
 # Rows of corner, code, kind, input and THD, as bench/sweeps.tcl writes them.
 proc read_points {path} {
     set rows {}
-    foreach line [split [slurp $path] \n] {
+    foreach line [split [string trim [measure::read_text $path]] \n] {
         set row [regexp -all -inline {\S+} $line]
         if {[llength $row] != 5 || ![string is integer [lindex $row 1]] || [lindex $row 2] ni {bp lp}
             || ![measure::finite [lindex $row 3]] || ![measure::finite [lindex $row 4]]} {
@@ -73,7 +66,7 @@ if {![catch {read_points $path} rows]} {
 
 # TABLE
 set text "THD sweeps\n==========\n\n"
-append text "These tables come from ``make sweeps`` ([slurp [file join $results run.txt]]),\n"
+append text "These tables come from ``make sweeps`` ([string trim [measure::read_text [file join $results run.txt]]]),\n"
 append text "which runs the sweeps bench (bench/sweeps.tcl) at each corner. The bench fits the Verilog-A VCII to\n"
 append text "the extracted core at that corner and runs the row decks thd_bp and thd_lp on the model at each\n"
 append text "input level. Each THD is taken over the last five of 20 periods at the code's f0. This file is\n"

@@ -91,28 +91,22 @@ check fit_output_resistance_known_answer {
     expect_near [fit::output_resistance $zr $zi 1e5 20e3 2e-12] 50.0 1e-6
 }
 
+proc expect_worst {model transistor worst code} {
+    lassign [fit::worst_error $model $transistor] got_worst got_code
+    expect_near $got_worst $worst 1e-9
+    expect_near $got_code $code 0
+}
+
 check fit_worst_error_first_code {
-    set transistor {0 1.20e6 1 1.25e6 2 1.30e6}
-    set model {0 1.17e6 1 1.25e6 2 1.30e6}
-    lassign [fit::worst_error $model $transistor] worst code
-    expect_near $worst 2.5 1e-9
-    expect_near $code 0 0
+    expect_worst {0 1.17e6 1 1.25e6 2 1.30e6} {0 1.20e6 1 1.25e6 2 1.30e6} 2.5 0
 }
 
 check fit_worst_error_last_code {
-    set transistor {0 1.20e6 1 1.25e6 2 1.30e6}
-    set model {0 1.20e6 1 1.25e6 2 1.339e6}
-    lassign [fit::worst_error $model $transistor] worst code
-    expect_near $worst 3.0 1e-9
-    expect_near $code 2 0
+    expect_worst {0 1.20e6 1 1.25e6 2 1.339e6} {0 1.20e6 1 1.25e6 2 1.30e6} 3.0 2
 }
 
 check fit_worst_error_codes_in_either_order {
-    set transistor {2 1.30e6 0 1.20e6 1 1.25e6}
-    set model {0 1.20e6 1 1.2e6 2 1.30e6}
-    lassign [fit::worst_error $model $transistor] worst code
-    expect_near $worst 4.0 1e-9
-    expect_near $code 1 0
+    expect_worst {0 1.20e6 1 1.2e6 2 1.30e6} {2 1.30e6 0 1.20e6 1 1.25e6} 4.0 1
 }
 
 check fit_worst_error_refuses_a_missing_code {

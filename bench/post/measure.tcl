@@ -6,6 +6,16 @@ proc measure::finite {word} {
     return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $word]
 }
 
+proc measure::read_text {path} {
+    if {![file readable $path]} {
+        error "missing input $path"
+    }
+    set stream [open $path]
+    set text [read $stream]
+    close $stream
+    return $text
+}
+
 proc measure::read_table {path columns} {
     if {![file readable $path]} {
         error "missing input $path"

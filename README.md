@@ -53,51 +53,53 @@ the model.
 
 ## Results
 
-Every figure below is from the run of `bash .ci/run` on a clean clone on 2026-12-24 (commit 42ac5cb), in
+Every figure below is from the run of `bash .ci/run` on a clean clone on 2026-12-24 (commit 8496d50), in
 which `signoff run signoff/sylvect.toml` simulated the whole filter with the drawn core extracted by
-`signoff extract` (transistors with their layout junctions and wiring capacitance) and the kit's C1, C2
-and R2. Each row is held at every corner unless its limit names one; the worst corner is given.
+`signoff extract` (transistors with their layout junctions and wiring capacitance) and the kit's C1, C2,
+R2 and RAG. Each row is held at every corner unless its limit names one; the worst corner is given.
 
-| Row | Limit | Worst, extracted | Corner | Bench |
-|---|---|---|---|---|
-| BP f0, code 0 | at most 1.45 MHz | 1.4212 MHz | fast_cold | tune |
-| BP f0, code 15 | at least 1.55 MHz | 1.5797 MHz | slow_hot | tune |
-| Largest step between adjacent codes | at most 5 % | 4.31 % | fast_cold | tune |
-| Codes whose f0 does not rise | 0 | 0 | every corner | tune |
-| Span, f0 at code 15 over code 0 (stretch) | at least 1.40 at tt | 1.541 | tt | tune |
-| sigma(f0)/f0 at code 8, 30 samples | at most 2 % at tt | 0.24 % | tt | match |
-| Z offset at code 15, mean and 3 sigma, 30 samples | within 20 mV at tt | -3.5 to 6.8 mV | tt | offset |
-| Z buffer phase margin | at least 50 deg | 60.2 deg | fast_cold | loop |
-| Start-up, settling to 1 mV after the supply ramp | at most 50 us | 11.7 us | slow_cold | startup |
-| BP THD at f0, 20 mVpp, worst of codes 0, 8, 15 | at most 3 % | 2.41 % | fast_cold | thd_bp |
-| LP THD at f0, 2 uApp (stretch) | at most 2 % | 1.55 % | fast_cold | thd_lp |
-| Power at code 15 | at most 500 uW at tt | 409 uW | tt | power |
-| BP selectivity, code 8 | at least 6 dB | 10.2 dB | slow_hot | filter |
-| LP selectivity, code 8 | at least 30 dB at tt | 47.6 dB | tt | filter |
-| BP f0, code 0, mean plus 3 sigma of 30 samples (own row) | at most 1.45 MHz at fast_cold | 1.4330 MHz | fast_cold | cover_code0 |
-| BP f0, code 15, mean minus 3 sigma of 30 samples (own row) | at least 1.55 MHz at slow_hot | 1.5681 MHz | slow_hot | cover_code15 |
-| Model f0 against transistors | within 3 % | not built yet | | model |
+| Row | Limit | Worst | View | Corner | Bench |
+|---|---|---|---|---|---|
+| BP f0, code 0 | at most 1.45 MHz | 1.4187 MHz | extracted | fast_cold | tune |
+| BP f0, code 15 | at least 1.55 MHz | 1.5826 MHz | extracted | slow_hot | tune |
+| Largest step between adjacent codes | at most 5 % | 4.30 % | extracted | fast_cold | tune |
+| Codes whose f0 does not rise | 0 | 0 | extracted | every corner | tune |
+| Span, f0 at code 15 over code 0 (stretch) | at least 1.40 at tt | 1.541 | extracted | tt | tune |
+| sigma(f0)/f0 at code 8, 30 samples | at most 2 % at tt | 0.23 % | extracted | tt | match |
+| Z offset at code 15, mean and 3 sigma, 30 samples | within 20 mV at tt | -2.8 to 7.6 mV | extracted | tt | offset |
+| Z buffer phase margin | at least 50 deg | 60.5 deg | extracted | fast_cold | loop |
+| Start-up, settling to 1 mV after the supply ramp | at most 50 us | 11.8 us | extracted | slow_cold | startup |
+| BP THD at f0, 20 mVpp, worst of codes 0, 8, 15 | at most 3 % | 2.41 % | extracted | fast_cold | thd_bp |
+| LP THD at f0, 2 uApp (stretch) | at most 2 % | 1.54 % | extracted | fast_cold | thd_lp |
+| Power at code 15 | at most 500 uW at tt | 409 uW | extracted | tt | power |
+| BP selectivity, code 8 | at least 6 dB | 10.2 dB | extracted | slow_hot | filter |
+| LP selectivity, code 8 | at least 30 dB at tt | 47.3 dB | extracted | tt | filter |
+| Model f0 against transistors, 16 codes | within 3 % | 1.85 % | model against extracted | slow_cold | model |
+| BP f0, code 0, mean plus 3 sigma of 30 samples (own row) | at most 1.45 MHz at fast_cold | 1.4302 MHz | extracted | fast_cold | cover_code0 |
+| BP f0, code 15, mean minus 3 sigma of 30 samples (own row) | at least 1.55 MHz at slow_hot | 1.5714 MHz | extracted | slow_hot | cover_code15 |
 
-`signoff run signoff/sylvect.toml` ends SIGNOFF OPEN, because the model row is not built yet and stands
-in signoff/pending. In the same run `signoff run signoff/sylvect_core.toml` ends SIGNOFF PASS: zero DRC
-errors in the kit's deck, an LVS match, f0 at code 15 of 1.5797 MHz at slow_hot (least of the five
-corners) on the extracted core, and the planted layout fault caught. Both runs write their tables to
-build/signoff/NAME/spec/table.md.
+`signoff run signoff/sylvect.toml` ends SIGNOFF PASS, with the two planted circuit faults caught (faults
+check). In the same run `signoff run signoff/sylvect_core.toml` ends SIGNOFF PASS: zero DRC errors in
+the kit's deck, an LVS match, f0 at code 15 of 1.5826 MHz at slow_hot (least of the five corners) on the
+extracted core, and the planted layout fault caught. Both runs write their tables to
+build/signoff/NAME/spec/table.md. signoff/pending is empty. The datasheet gives every row with its
+minimum, typical and maximum, and f0 for every code at every corner, from the same run.
 
 f0 at the five corners on the extracted core, in MHz:
 
 | Corner | Process, supply, temperature, passives | Code 0 | Code 15 | Largest step | Phase margin |
 |---|---|---|---|---|---|
-| tt | tt, 3.3 V, 27 C, typical | 1.2023 | 1.8531 | 4.28 % | 63.0 deg |
-| slow_cold | ss, 3.0 V, -40 C, wcs | 1.0452 | 1.5993 | 4.26 % | 64.7 deg |
-| fast_hot | ff, 3.6 V, 85 C, bcs | 1.4022 | 2.1748 | 4.29 % | 60.8 deg |
-| slow_hot | ss, 3.0 V, 85 C, wcs | 1.0328 | 1.5797 | 4.26 % | 65.1 deg |
-| fast_cold | ff, 3.6 V, -40 C, bcs | 1.4212 | 2.2098 | 4.31 % | 60.2 deg |
+| tt | tt, 3.3 V, 27 C, typical | 1.2012 | 1.8510 | 4.28 % | 63.3 deg |
+| slow_cold | ss, 3.0 V, -40 C, wcs | 1.0452 | 1.6018 | 4.27 % | 65.0 deg |
+| fast_hot | ff, 3.6 V, 85 C, bcs | 1.3997 | 2.1661 | 4.27 % | 61.1 deg |
+| slow_hot | ss, 3.0 V, 85 C, wcs | 1.0328 | 1.5826 | 4.26 % | 65.3 deg |
+| fast_cold | ff, 3.6 V, -40 C, bcs | 1.4187 | 2.2006 | 4.30 % | 60.5 deg |
 
 The coverage budget at each end is the margin at its worst corner less three sigma of mismatch there:
-17.0 kHz (1.17 %) at code 0, fast_cold, and 18.1 kHz (1.17 %) at code 15, slow_hot, with C1 re-centred on
-the extracted core. The design notes give each term and its run. The crossings of the specification's
-ranges that the five corners leave out are in doc/crossings.rst; none of them reaches either end.
+19.8 kHz (1.36 %) at code 0, fast_cold, and 21.4 kHz (1.38 %) at code 15, slow_hot. The design notes
+give each term and its run. The crossings of the specification's ranges that the five corners leave out
+are in doc/crossings.rst; none of them reaches either end. They were run before RAG went in and C1 was
+last re-centred.
 
 ### Schematic, before the core was drawn
 

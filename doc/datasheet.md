@@ -22,7 +22,8 @@ X-to-Z voltage gain:
     w0 = 1/sqrt(tau1 tau2)    Q = sqrt(tau1 tau2)/(tau1 + tau2)
 
 The poles are real, so Q stays below 0.5. tau1 is kept well below tau2, which keeps the Y swing small and
-the common-gate input linear, and Q comes out between 0.33 and 0.41. The BP output is inverted at f0.
+the common-gate input linear, and Q comes out between 0.32 and 0.43 over the codes and corners. The BP
+output is inverted at f0.
 
 In weak inversion, with its bulk at VSS, the common gate's input resistance is ry = VT/I with no slope
 factor. I is IB + k Iu, where IB is 11 units and k the code, and the units are copies of the PTAT IREF, so
@@ -61,11 +62,85 @@ voltage buffer (PMOS pair, NMOS mirror load, PMOS follower, compensation capacit
 
 ## Operating conditions
 
-@@CONDITIONS@@
+Coverage, f0 at or below 1.45 MHz at code 0 and at or above 1.55 MHz at code 15, is what the
+conditions below protect. Its worst corners are fast_cold at code 0 and slow_hot at code 15. There the
+conditions bench (bench/conditions.sp, in `make datasheet` of 2026-12-24, commit 33018a6, extracted)
+moves one condition at a time from the nominal one and finds f0 on a fine grid. Each range is given
+twice: where the nominal f0 stays within the limit, and where it still does after the mismatch term of
+the coverage rows (mean plus 3 sigma of 30 samples less nominal, 11.5 kHz at code 0, fast_cold, and
+11.2 kHz at code 15, slow_hot) is taken off. Edges are interpolated between the bench's points.
+
+| Condition | Nominal | Range, nominal f0 | Range with mismatch | Bound set by |
+|---|---|---|---|---|
+| Supply VDD | 3.3 V | 3.0 to 3.6 V | 3.0 to 3.6 V | every row at five corners |
+| Temperature | 27 C | -40 to 85 C | -40 to 85 C | every row at five corners |
+| IREF error, PTAT share | 0 | -3.8 to +4.5 % | -2.5 to +2.9 % | code 15, slow_hot (low); code 0, fast_cold (high) |
+| AG offset from VDD/2 | 0 | at least -100 to +100 mV | at least -100 to +100 mV | f0 moves by 0.13 % or less over the swept range |
+| AG source impedance | 10 Ohm | 0 to 98 Ohm | 0 to 67 Ohm | code 0, fast_cold |
+| Z load capacitance to AG | 2 pF | 1.02 to at least 3 pF | 1.38 to at least 3 pF | code 15, slow_hot (low) |
+| Z load resistance to AG | 20 kOhm | at least 10 to 100 kOhm | 11.1 to at least 100 kOhm | code 15, slow_hot (low) |
+| VIN source | 50 Ohm | | | every row bench |
+| IIN source | 1 MOhm | | | every row bench |
+
+"At least" marks an end of the swept range at which coverage still held. The AG source impedance is
+that of the source outside the pin, in series with the filter's own RAG. f0 rises with it, by about
+0.2 % per 10 Ohm at code 0, fast_cold, and 0.7 % per 10 Ohm at code 15, slow_hot. At code 15,
+slow_hot, a 0 Ohm source gives 1.5713 MHz, 10 kHz clear of the limit with mismatch taken off.
+
+The AG source must also sink the current that leaves the pin. The tune bench of the same run reads
+23.0 uA at code 15, fast_hot (19.1 uA at tt, 22.7 uA at slow_hot), and it grows with IREF, so the source
+should sink 25 uA.
 
 ## Electrical characteristics
 
 <!-- begin characteristics, written by doc/characteristics.tcl -->
+Written by doc/characteristics.tcl from the CI run of 2026-12-24 (bash .ci/run on a clean clone of commit 8496d50). Min and max are over the corners and samples of
+each row, typ is the tt figure (none for a row of mismatch samples), and the view is the netlist that
+was simulated.
+
+| Row | Limit | Min | Typ | Max | Unit | Worst at | View | Status |
+|---|---|---|---|---|---|---|---|---|
+| BP f0 at code 0 | at most 1.45 | 1.0328 | 1.2012 | 1.4187 | MHz | fast_cold | extracted | met |
+| BP f0 at code 15 | at least 1.55 | 1.5826 | 1.851 | 2.2006 | MHz | slow_hot | extracted | met |
+| largest f0 step between adjacent codes, as a share of the lower code's f0 | at most 5 | 4.264 | 4.2814 | 4.299 | % | fast_cold | extracted | met |
+| adjacent-code pairs whose f0 does not rise | at most 0 | 0 | 0 | 0 |  | tt | extracted | met |
+| f0 at code 15 over f0 at code 0 | at least 1.4 | 1.541 | 1.541 | 1.541 |  | tt | extracted | met (stretch) |
+| sigma(f0)/f0 at code 8, mismatch run at typical | at most 0.02 | 0.0023052 |  | 0.0023052 |  | tt, sigma/mean of 30 samples | extracted | met |
+| untrimmed Z DC offset from AG, mean plus and minus 3 sigma, at code 15 | at least -20, at most 20 | -2.7728 |  | 7.6195 | mV | tt, 3sigma of 30 samples | extracted | met |
+| Z buffer loop phase margin with the Z load | at least 50 | 60.507 | 63.268 | 65.323 | deg | fast_cold | extracted | met |
+| time from the end of a 10 us supply ramp until Z stays within 1 mV of its final value | at most 50 | 5.287 | 7.9912 | 11.76 | us | slow_cold | extracted | met |
+| BP THD at f0 with 20 mVpp input, worst of codes 0, 8 and 15 | at most 3 | 1.3091 | 1.703 | 2.4052 | % | fast_cold | extracted | met |
+| LP THD at f0 with 2 uApp input, worst of codes 0, 8 and 15 | at most 2 | 0.94623 | 1.1639 | 1.5442 | % | fast_cold | extracted | met (stretch) |
+| power drawn from the supply, AG and reference sources at code 15 | at most 500 | 409.07 | 409.07 | 409.07 | uW | tt | extracted | met |
+| whole filter in a transient, code 8: BP output at f0 over the larger of those at f0/10 and 10 f0 | at least 6 | 10.231 | 10.505 | 10.779 | dB | slow_hot | extracted | met |
+| whole filter in a transient, code 8: LP output at f0/10 over that at 10 f0 | at least 30 | 47.338 | 47.338 | 47.338 | dB | tt | extracted | met |
+| largest difference between the Verilog-A model's BP f0 and the transistor f0 over the 16 codes | at most 3 | 1.2714 | 1.6129 | 1.8463 | % | slow_cold | model against extracted | met |
+| BP f0 at code 0, mean plus 3 sigma of 30 mismatch samples at fast_cold | at most 1.45 | 1.4054 |  | 1.4302 | MHz | fast_cold, 3sigma of 30 samples | extracted | met |
+| BP f0 at code 15, mean minus 3 sigma of 30 mismatch samples at slow_hot | at least 1.55 | 1.5714 |  | 1.5917 | MHz | slow_hot, 3sigma of 30 samples | extracted | met |
+
+### f0 for every code
+
+BP f0 in MHz from the tune bench of the same run, extracted.
+
+| Code | tt | slow_cold | fast_hot | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| 0 | 1.2012 | 1.0452 | 1.3997 | 1.0328 | 1.4187 |
+| 1 | 1.2527 | 1.0898 | 1.4595 | 1.0769 | 1.4797 |
+| 2 | 1.3013 | 1.1318 | 1.5167 | 1.1187 | 1.5377 |
+| 3 | 1.3503 | 1.1742 | 1.5741 | 1.1603 | 1.5958 |
+| 4 | 1.3948 | 1.2126 | 1.6262 | 1.1986 | 1.6491 |
+| 5 | 1.4366 | 1.2490 | 1.6742 | 1.2343 | 1.6981 |
+| 6 | 1.4849 | 1.2900 | 1.7322 | 1.2749 | 1.7567 |
+| 7 | 1.5271 | 1.3263 | 1.7818 | 1.3110 | 1.8075 |
+| 8 | 1.5738 | 1.3659 | 1.8372 | 1.3498 | 1.8642 |
+| 9 | 1.6114 | 1.3986 | 1.8803 | 1.3822 | 1.9083 |
+| 10 | 1.6441 | 1.4269 | 1.9183 | 1.4103 | 1.9471 |
+| 11 | 1.6844 | 1.4616 | 1.9655 | 1.4445 | 1.9953 |
+| 12 | 1.7341 | 1.5025 | 2.0277 | 1.4846 | 2.0584 |
+| 13 | 1.7670 | 1.5312 | 2.0648 | 1.5131 | 2.0968 |
+| 14 | 1.8108 | 1.5676 | 2.1186 | 1.5488 | 2.1517 |
+| 15 | 1.8510 | 1.6018 | 2.1661 | 1.5826 | 2.2006 |
+
 <!-- end characteristics -->
 
 ## Response
@@ -158,8 +233,9 @@ The supply and AG ramp from 0 V in 10 us, with IREF following the supply as a re
 filter starts by itself, with no enable or start-up circuit. Start-up time runs from
 the end of the ramp until Z stays within 1 mV of its final level, which comes from the operating point
 at full supply. It is the specification's start-up row (at most 50 us), judged at code 0 at every corner
-in the electrical characteristics above. At tt the startup_wave bench of `make datasheet` (2026-12-24,
-commit 33018a6), extracted, reads 8.0 us, and the plot is its waveform.
+in the electrical characteristics above. At tt the startup_wave bench (`signoff sim
+signoff/sylvect.toml startup_wave --corner tt`, 2026-12-24, commit 33018a6), extracted, reads 8.0 us,
+and the plot is its waveform.
 
 ![Start-up](img/startup.png)
 
@@ -216,13 +292,102 @@ port and the Z output at code 8. It fits the parameters, writes vcii.spice (a su
 around the model, with its .model card) in its run folder, and runs the tune deck over the 16 codes on
 the model and on the transistors in the same filter. A deck that loads the OSDI file (`pre_osdi` in its
 control section) and includes vcii.spice in place of the extracted core simulates the filter on the
-model. The comparison in the CI run:
+model.
 
-@@MODELCMP@@
+In the CI run of 2026-12-24 (bash .ci/run on a clean clone of commit 8496d50), the specification's model
+row (model_f0, the largest |model - transistor| / transistor f0 over the 16 codes, at most 3 %) reads 1.61 % at tt and 1.27 to 1.85 % over the five corners, largest at slow_cold,
+and the worst code is 12 at every corner. The model's BP phase at f0 lags the transistors' by 2.0 to 2.5
+degrees at codes 0 and 15. The rows bp_phase_code* and f0_error_pct of the table below are those
+figures.
 
 The parameters at each corner:
 
 <!-- begin model parameters, written by doc/characteristics.tcl -->
+Written by doc/characteristics.tcl from the CI run of 2026-12-24 (bash .ci/run on a clean clone of commit 8496d50), fitted by its model bench (bench/model.tcl) at each
+corner.
+
+| Parameter | tt | slow_cold | fast_hot | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| ry_code0_kohm | 3.3094 | 3.3277 | 3.2931 | 3.3323 | 3.2781 |
+| fy_code0_mhz | 17.636 | 17.289 | 17.841 | 17.496 | 17.54 |
+| cy_code0_pf | 2.5079 | 2.5502 | 2.4818 | 2.5385 | 2.5077 |
+| ib_code0_ua | 8.3339 | 6.4871 | 9.9736 | 9.9097 | 6.5297 |
+| ry_code1_kohm | 3.044 | 3.0617 | 3.029 | 3.0655 | 3.0153 |
+| fy_code1_mhz | 18.119 | 17.753 | 18.339 | 17.965 | 18.03 |
+| cy_code1_pf | 2.6335 | 2.6778 | 2.6058 | 2.6649 | 2.6334 |
+| ib_code1_ua | 9.0974 | 7.0822 | 10.886 | 10.82 | 7.1258 |
+| ry_code2_kohm | 2.8193 | 2.8365 | 2.8052 | 2.8396 | 2.7927 |
+| fy_code2_mhz | 18.796 | 18.41 | 19.035 | 18.629 | 18.712 |
+| cy_code2_pf | 2.7511 | 2.7967 | 2.7219 | 2.7826 | 2.7509 |
+| ib_code2_ua | 9.8614 | 7.6785 | 11.799 | 11.731 | 7.7227 |
+| ry_code3_kohm | 2.6264 | 2.6432 | 2.6131 | 2.6456 | 2.6016 |
+| fy_code3_mhz | 19.173 | 18.77 | 19.424 | 18.988 | 19.098 |
+| cy_code3_pf | 2.8371 | 2.8848 | 2.8065 | 2.8707 | 2.8362 |
+| ib_code3_ua | 10.625 | 8.2755 | 12.711 | 12.641 | 8.3199 |
+| ry_code4_kohm | 2.4599 | 2.4764 | 2.4472 | 2.4782 | 2.4366 |
+| fy_code4_mhz | 19.77 | 19.351 | 20.038 | 19.573 | 19.7 |
+| cy_code4_pf | 2.9147 | 2.9639 | 2.8827 | 2.9496 | 2.9138 |
+| ib_code4_ua | 11.388 | 8.8728 | 13.622 | 13.551 | 8.917 |
+| ry_code5_kohm | 2.3133 | 2.3295 | 2.3012 | 2.3307 | 2.2914 |
+| fy_code5_mhz | 20.224 | 19.791 | 20.506 | 20.009 | 20.166 |
+| cy_code5_pf | 3.0248 | 3.0751 | 2.9913 | 3.0607 | 3.0231 |
+| ib_code5_ua | 12.15 | 9.4697 | 14.531 | 14.459 | 9.5134 |
+| ry_code6_kohm | 2.1837 | 2.1997 | 2.1722 | 2.2005 | 2.1631 |
+| fy_code6_mhz | 20.377 | 19.932 | 20.666 | 20.152 | 20.325 |
+| cy_code6_pf | 3.0665 | 3.1196 | 3.0319 | 3.1058 | 3.0646 |
+| ib_code6_ua | 12.911 | 10.066 | 15.437 | 15.365 | 10.109 |
+| ry_code7_kohm | 2.0684 | 2.0842 | 2.0573 | 2.0845 | 2.0489 |
+| fy_code7_mhz | 20.615 | 20.159 | 20.912 | 20.376 | 20.573 |
+| cy_code7_pf | 3.1531 | 3.2079 | 3.1173 | 3.1942 | 3.1505 |
+| ib_code7_ua | 13.668 | 10.661 | 16.34 | 16.269 | 10.702 |
+| ry_code8_kohm | 1.9648 | 1.9804 | 1.9542 | 1.9804 | 1.9463 |
+| fy_code8_mhz | 20.526 | 20.067 | 20.821 | 20.302 | 20.456 |
+| cy_code8_pf | 3.2027 | 3.2599 | 3.1665 | 3.2426 | 3.206 |
+| ib_code8_ua | 14.424 | 11.254 | 17.24 | 17.169 | 11.294 |
+| ry_code9_kohm | 1.8717 | 1.8871 | 1.8614 | 1.8868 | 1.8541 |
+| fy_code9_mhz | 20.297 | 19.843 | 20.591 | 20.049 | 20.26 |
+| cy_code9_pf | 3.3645 | 3.4233 | 3.3267 | 3.408 | 3.365 |
+| ib_code9_ua | 15.176 | 11.846 | 18.135 | 18.066 | 11.884 |
+| ry_code10_kohm | 1.7873 | 1.8026 | 1.7774 | 1.8019 | 1.7705 |
+| fy_code10_mhz | 21.221 | 20.742 | 21.543 | 20.959 | 21.188 |
+| cy_code10_pf | 3.4266 | 3.4849 | 3.3871 | 3.4691 | 3.4266 |
+| ib_code10_ua | 15.925 | 12.435 | 19.026 | 18.959 | 12.471 |
+| ry_code11_kohm | 1.7104 | 1.7256 | 1.7008 | 1.7246 | 1.6944 |
+| fy_code11_mhz | 20.718 | 20.252 | 21.03 | 20.437 | 20.714 |
+| cy_code11_pf | 3.5739 | 3.6341 | 3.5336 | 3.6212 | 3.5713 |
+| ib_code11_ua | 16.67 | 13.021 | 19.912 | 19.847 | 13.055 |
+| ry_code12_kohm | 1.6409 | 1.656 | 1.6315 | 1.6547 | 1.6256 |
+| fy_code12_mhz | 21.061 | 20.579 | 21.376 | 20.797 | 21.021 |
+| cy_code12_pf | 3.5737 | 3.6354 | 3.5339 | 3.6195 | 3.576 |
+| ib_code12_ua | 17.41 | 13.605 | 20.792 | 20.73 | 13.636 |
+| ry_code13_kohm | 1.5763 | 1.5913 | 1.5672 | 1.5897 | 1.5616 |
+| fy_code13_mhz | 20.774 | 20.3 | 21.087 | 20.486 | 20.769 |
+| cy_code13_pf | 3.7344 | 3.7971 | 3.693 | 3.7844 | 3.7331 |
+| ib_code13_ua | 18.146 | 14.184 | 21.667 | 21.607 | 14.213 |
+| ry_code14_kohm | 1.5167 | 1.5316 | 1.5078 | 1.5298 | 1.5026 |
+| fy_code14_mhz | 20.912 | 20.429 | 21.226 | 20.635 | 20.891 |
+| cy_code14_pf | 3.7717 | 3.8362 | 3.7304 | 3.8215 | 3.774 |
+| ib_code14_ua | 18.876 | 14.761 | 22.535 | 22.478 | 14.787 |
+| ry_code15_kohm | 1.4616 | 1.4764 | 1.4529 | 1.4743 | 1.4481 |
+| fy_code15_mhz | 20.3 | 19.833 | 20.601 | 20.015 | 20.3 |
+| cy_code15_pf | 3.9372 | 4.0033 | 3.8955 | 3.9907 | 3.938 |
+| ib_code15_ua | 19.602 | 15.333 | 23.396 | 23.343 | 15.356 |
+| beta | 1.0074 | 1.0054 | 1.0094 | 1.0046 | 1.0114 |
+| fbeta_mhz | 11.244 | 10.964 | 11.408 | 10.984 | 11.342 |
+| rx_mohm | 20.788 | 23.128 | 19.321 | 19.569 | 17.195 |
+| cx_pf | 0.61989 | 0.62141 | 0.61836 | 0.62135 | 0.61929 |
+| alpha | 0.99912 | 0.99885 | 0.99928 | 0.9986 | 0.99942 |
+| falpha_mhz | 14.062 | 13.375 | 14.553 | 13.105 | 14.851 |
+| qalpha | 0.8166 | 0.77845 | 0.86392 | 0.77077 | 0.87695 |
+| rz_ohm | 20.388 | 21.928 | 19.421 | 22.095 | 19.196 |
+| riref_kohm | 90.963 | 122.55 | 72.452 | 81.79 | 108.75 |
+| bp_phase_code0_transistor_deg | -190.89 | -190.04 | -192.11 | -190.02 | -192.16 |
+| bp_phase_code0_model_deg | -193.01 | -192.04 | -194.4 | -192.06 | -194.43 |
+| bp_phase_code15_transistor_deg | -197.63 | -196.08 | -199.8 | -196.06 | -199.92 |
+| bp_phase_code15_model_deg | -199.95 | -198.31 | -202.32 | -198.35 | -202.37 |
+| worst_code | 12 | 12 | 12 | 12 | 12 |
+| f0_error_pct | 1.6129 | 1.8463 | 1.2714 | 1.7958 | 1.3559 |
+
 <!-- end model parameters -->
 
 ## Layout
@@ -268,6 +433,9 @@ Sylvect has no synthesised logic: the code comes straight from the pins through 
 inverters. A frequency-locked loop that sets the code against a reference clock is later work.
 
 ## Plots
+
+The committed plots were drawn by `gnuplot doc/plots/datasheet.gp` from the runs of 2026-12-24 at commit
+33018a6 named in each section.
 
 | Plot | Made by |
 |---|---|
