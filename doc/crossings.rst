@@ -67,16 +67,16 @@ printed and not judged at the crossings.
 Findings
 --------
 
-In the run of 2026-12-24 (04:15 UTC) every run completed and every figure meets its limit. No block
-stops working at any crossing.
+In the run of 2026-12-24 (07:22 UTC, commit 28649d0, with RAG in the filter and C1 at 56.75 um squares)
+every run completed and every figure meets its limit. No block stops working at any crossing.
 
 - **Coverage.** The crossings lie inside the two locked corners that hold the ends of the tuning range.
-  The highest f0 at code 0 is 1.4147 MHz at ff_cold_bcs_3v0 and the lowest at code 15 is 1.5843 MHz at
-  ss_hot_wcs_3v6. On the same core ``signoff sim signoff/sylvect.toml tune --corner fast_cold`` read
-  1.4212 MHz at code 0 and ``--corner slow_hot`` 1.5797 MHz at code 15, both further out. The
-  transistors move f0 by 1 % at most and the supply by about 0.5 %, so the passives and the temperature
-  set the ends, as the locked corners assume.
-- **Tuning step.** The largest step is 4.30 % at ff_cold_bcs_3v0. It stays near the 4.45 % that the unit
+  The highest f0 at code 0 is 1.4122 MHz at ff_cold_bcs_3v0 and the lowest at code 15 is 1.5872 MHz at
+  ss_hot_wcs_3v6. In the CI run of the same circuit (commit 8496d50) the tune bench read 1.4187 MHz at
+  code 0, fast_cold, and 1.5826 MHz at code 15, slow_hot, both further out. The transistors move f0 by
+  1 % at most and the supply by about 0.5 %, so the passives and the temperature set the ends, as the
+  locked corners assume.
+- **Tuning step.** The largest step is 4.30 % at ff_cold_wcs_3v6. It stays near the 4.45 % that the unit
   count gives, and the DAC count error stays below 0.8 %, so Iu/IB holds at every crossing.
 - **Phase margin.** The bcs crossings read the lowest margins, near 60 degrees, because the MIM
   compensation capacitor is smallest there and the crossover moves up to about 10 MHz. The typical and
@@ -94,4 +94,5 @@ Not run
 - The row benches other than tune (match, offset, loop, startup, thd_bp, thd_lp, power and filter)
 - Mismatch, since every run here is the nominal sample
 - The block benches on the extracted core, since signoff extracts sylvect_core as a whole
-- IREF error, AG source impedance and Z load, which move f0 as well but are outside the corners
+- IREF error, AG source impedance and Z load, which move f0 as well but are outside the corners; the
+  conditions bench of ``make datasheet`` sweeps them at fast_cold and slow_hot (see the datasheet)

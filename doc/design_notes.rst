@@ -204,7 +204,8 @@ replaced the schematic's estimates (Y 50 fF, X 40 fF, N2 30 fF, Z 40 fF): Y 464 
 - **D0 beside Z.** The code-step bench (``signoff sim signoff/sylvect.toml code_step --corner tt``) read
   Z peaks of +28, -26, -29 and +30 mV for the steps 0 to 15, 15 to 0, 7 to 8 and 8 to 7. Cause: in the
   PMOS bias row the D0 track ran next to Z, 24 fF between them, so each 2 ns pin edge reached Z past
-  the buffer. Fix: the VSS track between Z and the code tracks. The same bench now reads -17.1, +6.4,
+  the buffer. Fix: the VSS track between Z and the code tracks, which leaves 3.7 fF (CI run of
+  2026-12-24, commit 8496d50). The same bench now reads -17.1, +6.4,
   +4.6 and -8.2 mV, and what is left at 0 to 15 is the gate-line kick below.
 - **A full-scale code step settles in 23 us.** At tt the code-step bench reads 23.1 us for Z to come
   within 1 mV after the step from 0 to 15, against 0.5 to 1.0 us for the other three steps, where the

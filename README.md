@@ -17,9 +17,10 @@ steady over temperature.
 
     VIN -- C1 --+-- Y --> current buffer -- X --+--> voltage buffer --+-- Z -- 2 pF || 20 kOhm to AG
     IIN --------+    ry = 1/gms of M2           |           ^         |
-                                          R2 || C2 to AG    +- ZSENSE-+
+                                         R2 || C2 to AGI    +- ZSENSE-+
          +------------------- sylvect_core ----------------------+
-         C1, C2 and R2 are kit instances in the top cell sylvect, which ties ZSENSE to Z.
+    AG -- RAG -- AGI, the ground of the core, C2 and R2
+         C1, C2, R2 and RAG are kit instances in the top cell sylvect, which ties ZSENSE to Z.
 ```
 
 | Subcircuit | File | Contents |
@@ -30,7 +31,7 @@ steady over temperature.
 | sylvect_current_buffer | circuit/current_buffer.spice | M1, M2, the node-2 diode and its mirror to X |
 | sylvect_voltage_buffer | circuit/voltage_buffer.spice | PMOS pair, NMOS mirror load, PMOS follower, Cc |
 | sylvect_core | circuit/core.spice | the blocks above; the drawn core, from layout/sylvect_core.py |
-| sylvect_filter, sylvect | circuit/filter.spice | core, C1 and C2 (cap_cmim), R2 (rppd); sylvect ties ZSENSE to Z |
+| sylvect_filter, sylvect | circuit/filter.spice | core, C1 and C2 (cap_cmim), R2 and RAG (rppd); sylvect ties ZSENSE to Z |
 
 ## Ports of sylvect
 
@@ -98,8 +99,8 @@ f0 at the five corners on the extracted core, in MHz:
 The coverage budget at each end is the margin at its worst corner less three sigma of mismatch there:
 19.8 kHz (1.36 %) at code 0, fast_cold, and 21.4 kHz (1.38 %) at code 15, slow_hot. The design notes
 give each term and its run. The crossings of the specification's ranges that the five corners leave out
-are in doc/crossings.rst; none of them reaches either end. They were run before RAG went in and C1 was
-last re-centred.
+are in doc/crossings.rst (run of 2026-12-24, 07:22 UTC, on this circuit); none of them reaches either
+end.
 
 ### Schematic, before the core was drawn
 
@@ -146,18 +147,18 @@ left. From the bottom up:
 layout/plot_layout.py. No GDS is committed.
 
 The extracted wiring capacitance replaced the estimates that the schematic carried. Figures are the sum
-of every capacitor on the net in build/extracted/sylvect_core.spice, written by `signoff extract
-signoff/sylvect_core.toml` on 2026-12-24, to ground and to other nets:
+of every capacitor on the net, to ground and to other nets, in build/signoff/sylvect/netlists/sylvect_core.spice
+of the CI run above:
 
 | Net | Estimate in the schematic | Extracted |
 |---|---|---|
 | Y | 50 fF | 464 fF |
-| X | 40 fF | 572 fF |
+| X | 40 fF | 571 fF |
 | N2 | 30 fF | 173 fF |
-| Z | 40 fF | 114 fF |
+| Z | 40 fF | 105 fF |
 
-The group nodes join Y and N2 when their switches are on, which adds up to 425 fF (Y_G0 to Y_G3) and
-401 fF (N2_G0 to N2_G3) at code 15.
+The group nodes join Y and N2 when their switches are on, which adds up to 424 fF (Y_G0 to Y_G3) and
+401 fF (N2_G0 to N2_G3) at code 15. Z couples 3.7 fF to D0, the nearest code pin.
 
 `make rules` measures two of the kit's rules on the built GDS with our own script (layout/rules.py). In
 the CI run above it reads 8.9 um as the farthest any part of an N+ area outside a well lies from a substrate tie
@@ -213,15 +214,23 @@ against a reference clock is later work.
 
 CI (`.ci/run`) installs what is missing and calls `make test`.
 
+## Model
+
+model/sylvect_vcii.va is a Verilog-A VCII- of the core, compiled by OpenVAF (`make model`). The model
+bench fits it to the extracted core at each corner and writes a subcircuit sylvect_core around it,
+vcii.spice, in its run folder, which a deck can include in place of the core. CI holds its f0 to the
+transistors' over the 16 codes (row model_f0), and `make sweeps` runs the long THD sweeps on it
+(doc/sweeps.rst). The datasheet's model section lists its equations and its parameters at each corner.
+
 ## Open items
 
 signoff/pending lists every row, part and fault that is not met or not built yet, each with its reason.
-`make test` prints it.
+`make test` prints it. It is empty now.
 
 ## CI time
 
-A whole `bash .ci/run` on a clean clone, with an empty HOME, took 892 s on this 8-core machine
-(2026-12-24, commit 42ac5cb). Of that, `signoff run signoff/sylvect.toml` took about 12 minutes for its
-rows at five corners and four 30-sample rows on the extracted core (the spec check alone 710 s), and
-`signoff run signoff/sylvect_core.toml` about 2.5 minutes for DRC, LVS, extraction, f0 at code 15 at five
-corners and the layout fault.
+A whole `bash .ci/run` on a clean clone, with an empty HOME, took 1570 s (26 minutes) on this 8-core
+machine (2026-12-24, commit 8496d50), against the 30 minutes that CI aims at. Of that, `signoff run
+signoff/sylvect.toml` spent 1070 s on its rows at five corners, four 30-sample rows and the model bench
+on the extracted core, and 293 s on the two circuit faults, and `signoff run signoff/sylvect_core.toml`
+about 3 minutes on DRC, LVS, extraction, f0 at code 15 at five corners and the layout fault.
