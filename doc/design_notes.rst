@@ -256,8 +256,10 @@ to the extracted core at one corner and runs it and the transistors in the same 
   went in), and 1.61 % at tt after it.
 - **The model lags 2 to 3 degrees more than the transistors at f0.** At tt the model bench prints
   -193.0 and -200.0 degrees for the model at codes 0 and 15 against -190.9 and -197.6 degrees for the
-  transistors. No fix: the error in f0 stays under half the specification's 3 %, and the lag is what a
-  second-order alpha with one pole on beta gives.
+  transistors. The CI run of 2026-12-24 (commit 8496d50) reads 2.0 to 2.5 degrees
+  at every corner. The cause was not isolated: the fit matches the port admittances and the conveyed
+  gain between 1 and 2 MHz only. No fix, since the f0 error stays within the specification's 3 % (1.85 %
+  at most in that run).
 
 
 Benches and tools

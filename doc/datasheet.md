@@ -157,7 +157,7 @@ Q and the BP peak gain (VIN to Z, at f0) come from the -3 dB points of the BP re
 | fast_cold | 1.4183 / 1.8636 / 2.2001 | 0.426 / 0.373 / 0.352 | -4.93 / -4.15 / -3.86 |
 
 The responses bench finds f0 on a finer grid than the tune bench, so its f0 differs from the tune rows by
-up to about 0.2 %. The plots show the BP (VIN to Z) and LP (IIN to Z) responses at tt and f0 against the
+less than 0.1 %. The plots show the BP (VIN to Z) and LP (IIN to Z) responses at tt and f0 against the
 code at the five corners.
 
 ![BP and LP responses](img/bp_lp_response.png)
