@@ -297,25 +297,22 @@ drawing.box(METAL1, 1.61, 0, 2.11, 5)
 check("M1.e 0.21 um between narrow lines passes", drawing.write("m1_narrow"), 0,
       figures={"M1.e_min_space_um": 1.0, "M1.e_violations": 0})
 
-for order in ("smaller left", "smaller right"):
+def two_spaces(order, small, large):
+    """A wide Metal1 line with a narrow line at each side, the smaller space on the side named."""
     drawing = Drawing()
     drawing.device()
-    spaces = (0.23, 0.25) if order == "smaller left" else (0.25, 0.23)
+    spaces = (small, large) if order == "smaller left" else (large, small)
     drawing.box(METAL1, 0, 0, 0.5, 3)
     drawing.box(METAL1, -spaces[0] - 0.2, 0, -spaces[0], 3)
     drawing.box(METAL1, 0.5 + spaces[1], 0, 0.7 + spaces[1], 3)
-    check(f"M1.e smallest of two spaces, {order}", drawing.write(f"m1_two_{order.split()[1]}"), 0,
-          figures={"M1.e_min_space_um": 0.23, "M1.e_violations": 0})
+    return drawing
+
 
 for order in ("smaller left", "smaller right"):
-    drawing = Drawing()
-    drawing.device()
-    spaces = (0.19, 0.21) if order == "smaller left" else (0.21, 0.19)
-    drawing.box(METAL1, 0, 0, 0.5, 3)
-    drawing.box(METAL1, -spaces[0] - 0.2, 0, -spaces[0], 3)
-    drawing.box(METAL1, 0.5 + spaces[1], 0, 0.7 + spaces[1], 3)
-    check(f"M1.e two violations, {order}", drawing.write(f"m1_twobad_{order.split()[1]}"), 1, ["M1.e"],
-          figures={"M1.e_min_space_um": 0.19, "M1.e_violations": 2})
+    check(f"M1.e smallest of two spaces, {order}", two_spaces(order, 0.23, 0.25).write(f"m1_two_{order.split()[1]}"), 0,
+          figures={"M1.e_min_space_um": 0.23, "M1.e_violations": 0})
+    check(f"M1.e two violations, {order}", two_spaces(order, 0.19, 0.21).write(f"m1_twobad_{order.split()[1]}"), 1,
+          ["M1.e"], figures={"M1.e_min_space_um": 0.19, "M1.e_violations": 2})
 
 # METAL2 TO METAL5 WIDE SPACING
 for name, layer in METALS.items():
