@@ -297,8 +297,8 @@ drawing.box(METAL1, 1.61, 0, 2.11, 5)
 check("M1.e 0.21 um between narrow lines passes", drawing.write("m1_narrow"), 0,
       figures={"M1.e_min_space_um": 1.0, "M1.e_violations": 0})
 
+
 def two_spaces(order, small, large):
-    """A wide Metal1 line with a narrow line at each side, the smaller space on the side named."""
     drawing = Drawing()
     drawing.device()
     spaces = (small, large) if order == "smaller left" else (large, small)
