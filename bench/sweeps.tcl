@@ -10,15 +10,9 @@ proc value {text} {
     return [expr [string map {m e-3 u e-6} $text]]
 }
 
-# THD of every code in one run folder of a THD deck, as {code thd} pairs.
+# THD of codes 0, 8 and 15 in one run folder of a THD deck, as code and THD pairs
 proc thd_of {folder} {
-    set result {}
-    foreach row [measure::read_table [file join $folder thd_f0.txt] 2] {
-        lassign $row code f0
-        set code [expr {int($code)}]
-        set record [measure::read_waveform [file join $folder wave$code]]
-        lappend result $code [measure::thd_pct $record $f0 5]
-    }
+    set result [measure::thd_by_code $folder]
     if {[llength $result] != 6} {
         error "$folder holds [expr {[llength $result] / 2}] codes, not 3"
     }
@@ -68,8 +62,7 @@ measure::main {
             }
             extract::write_text $path [string map {"foreach code 0 8 15" "foreach code 8"} $text]
             extract::ngspice $path
-            set f0 [lindex [measure::read_table [file join $folder thd_f0.txt] 2] 0 1]
-            set thd [measure::thd_pct [measure::read_waveform [file join $folder wave8]] $f0 5]
+            lassign [measure::thd_by_code $folder] - thd
             measure::figure thd_${kind}_code8_[string map {. p} $input]${unit}_transistor_pct $thd
             puts $points "$env(SIGNOFF_CORNER) 8 $kind $input [format %.6g $thd]"
         }

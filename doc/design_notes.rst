@@ -281,3 +281,7 @@ Benches and tools
   core after their first reset, and the conditions bench grew past 12 GB. Fix: the save list is given
   again after every reset. A noise analysis under a save list has no data ("no data saved for Noise
   analysis"), so the noise bench deletes the list before its ``noise`` line.
+- **make datasheet stopped at the power bench.** Run at all five corners, the power bench reported the
+  power row, which the specification sets at tt alone, as missed at fast_hot (534 uW), ``signoff sim``
+  exited non-zero, and xargs stopped the remaining benches and the plots. Fix: the target runs power at
+  tt only, and the datasheet's five-corner power table names the command that made it.

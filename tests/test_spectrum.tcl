@@ -72,3 +72,37 @@ check worst_either_order {
 check worst_of_nothing_fails {
     expect_error {measure::worst {}} "no values*"
 }
+
+# A THD run folder with two codes, written where the tests run
+proc thd_folder {records} {
+    set folder [file join [pwd] build tests thd_run]
+    file delete -force $folder
+    file mkdir $folder
+    set table [open [file join $folder thd_f0.txt] w]
+    foreach {code frequency terms} $records {
+        puts $table "$code $frequency"
+        set wave [open [file join $folder wave$code] w]
+        foreach sample [tone_record $frequency 12 $terms] {
+            puts $wave $sample
+        }
+        close $wave
+    }
+    close $table
+    return $folder
+}
+
+check thd_by_code_known_answers {
+    set folder [thd_folder {15 1.8e6 {{1 0.5 0} {2 0.01 0.2}} 0 1.2e6 {{1 0.5 0} {2 0.02 0.2}}}]
+    set result [measure::thd_by_code $folder]
+    expect_near [llength $result] 4 0
+    expect_near [lindex $result 0] 15 0
+    expect_near [lindex $result 1] 2.0 0.005
+    expect_near [lindex $result 2] 0 0
+    expect_near [lindex $result 3] 4.0 0.005
+}
+
+check thd_by_code_missing_wave_fails {
+    set folder [thd_folder {8 1.5e6 {{1 0.5 0}}}]
+    file delete [file join $folder wave8]
+    expect_error {measure::thd_by_code $folder} "missing input*"
+}

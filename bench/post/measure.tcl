@@ -190,6 +190,18 @@ proc measure::worst {values} {
     return $largest
 }
 
+# THD over the last five periods of each code's record in a THD deck's run folder, as code and THD pairs
+proc measure::thd_by_code {folder} {
+    set result {}
+    foreach row [measure::read_table [file join $folder thd_f0.txt] 2] {
+        lassign $row code f0
+        set code [expr {int($code)}]
+        set record [measure::read_waveform [file join $folder wave$code]]
+        lappend result $code [measure::thd_pct $record $f0 5]
+    }
+    return $result
+}
+
 # The waveform files hold time and one value a line, as ngspice's wrdata writes them with one vector.
 proc measure::read_waveform {path} {
     return [measure::read_table $path 2]
