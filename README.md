@@ -229,10 +229,10 @@ signoff/pending lists every row, part and fault that is not met or not built yet
 
 ## CI time
 
-A whole `bash .ci/run` on a clean clone, with an empty HOME, took 1242 s (21 minutes) on this 8-core
-machine (2026-12-24, commit 126da6d), against the 30 minutes that CI aims at. Of that, `signoff run
-signoff/sylvect.toml` spent 874 s on its rows at five corners, four 30-sample rows and the model bench
-on the extracted core, and 202 s on the two circuit faults, and `signoff run signoff/sylvect_core.toml`
+A whole `bash .ci/run` on a clean clone, with an empty HOME, took 1209 s (20 minutes) on this 8-core
+machine (2026-12-24, commit 1001225), against the 30 minutes that CI aims at. Of that, `signoff run
+signoff/sylvect.toml` spent 822 s on its rows at five corners, four 30-sample rows and the model bench
+on the extracted core, and 212 s on the two circuit faults, and `signoff run signoff/sylvect_core.toml`
 about 2.5 minutes on DRC, LVS, extraction, f0 at code 15 at five corners and the layout fault. That run
-ended SIGNOFF PASS on both configurations with the same table as the run of commit 8496d50 that the
+ended SIGNOFF PASS on both configurations with the same figures as the run of commit 8496d50 that the
 results above quote, which took 1570 s.
