@@ -31,7 +31,8 @@ vn1 n1 0 {vag+1.0}
 vy y 0 dc {vag} ac 0
 vn2 n2 0 {vdd-0.8}
 vx x 0 dc {vag} ac 0
-xdac vdd 0 idac d3 d2 d1 d0 n1 y n2 x sylvect_dac
+* gate-line shorts open, as in operation
+xdac vdd 0 idac d3 d2 d1 d0 n1 y n2 x 0 vdd sylvect_dac
 
 .control
 save vsup#branch vidac#branch vvbp#branch vn1#branch vy#branch vn2#branch vx#branch vdd y n1 vbp iref idac xdac.ngate abs_temp

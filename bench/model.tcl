@@ -39,4 +39,13 @@ measure::main {
     lassign [fit::worst_error $pairs_model $pairs_transistor] worst worst_code
     measure::figure worst_code $worst_code
     measure::figure f0_error_pct $worst
+
+    # THE MODEL'S OWN TUNING
+    set rows {}
+    foreach {code f0} $pairs_model {
+        lappend rows [list $code $f0]
+    }
+    set tuning [measure::tuning $rows]
+    measure::figure model_step_max_pct [dict get $tuning step_max_pct]
+    measure::figure model_reversals [dict get $tuning reversals]
 }

@@ -15,7 +15,7 @@ set groups {
     current_buffer {sylvect_current_buffer/*}
     voltage_buffer {sylvect_voltage_buffer/*}
     passives       {sylvect_filter/*}
-    rest           {sylvect_bias/XMVBP sylvect_bias/XMPBP sylvect_dac/XINV* sylvect_dac/XDRV*}
+    rest           {sylvect_bias/XMVBP sylvect_bias/XMPBP sylvect_dac/XINV* sylvect_dac/XDRV* sylvect_dac/X?SHORT sylvect_power_down/*}
 }
 
 proc read_text {path} {

@@ -1,4 +1,4 @@
-Sylvect startup bench: supply ramp from 0 V in 10 us, then 100 us
+Sylvect startup bench: supply ramp from 0 V in 10 us, then 100 us, codes 0 and 15
 .include $ROOT/circuit/filter.spice
 .include $ROOT/bench/fixture.spice
 Xdut vdd 0 ag iref d3 d2 d1 d0 vin iin z sylvect
@@ -6,24 +6,33 @@ Xdut vdd 0 ag iref d3 d2 d1 d0 vin iin z sylvect
 .control
 save z
 alterparam supply_start = 0
-reset
-save z
+set settle_worst = 0
+* Code 15 is the slower one, because the PMOS gate line's error shows at X as 15 units' current.
+foreach code 0 15
+  alterparam code = $code
+  reset
+  save z
 
 * FINAL VALUE AT FULL SUPPLY
-op
-let final = v(z)
+  op
+  let final = v(z)
+  set final = $&final
 
 * RAMP
-tran 10n 110u 0 20n
-let error = abs(v(z) - op1.final)
-meas tran error_end find error at=110u
-meas tran last_out when error=1m cross=last
-let settle_us = (last_out - 10u)*1e6
-if error_end gt 1m
-  let settle_us = 100
+  tran 10n 110u 0 20n
+  let error = abs(v(z) - $final)
+  meas tran error_end find error at=110u
+  meas tran last_out when error=1m cross=last
+  let settle = (last_out - 10u)*1e6
+  if error_end gt 1m
+    let settle = 100
+  end
+  echo "settle_code{$code}_us = $&settle"
+  echo "final_code{$code}_v = $final"
+  if settle gt $settle_worst
+    set settle_worst = $&settle
+  end
 end
-echo "settle_us = $&settle_us"
-let final_v = op1.final
-echo "final_v = $&final_v"
+echo "settle_us = $settle_worst"
 .endc
 .end

@@ -19,7 +19,7 @@ RL out ag 20k
 VT inn out DC 0 AC 1
 IT 0 inn DC 0 AC 0
 
-XDUT vddb 0 vbp inp inn out sylvect_voltage_buffer
+XDUT vddb 0 vbp inp inn out 0 sylvect_voltage_buffer
 
 .control
 save v(inp) v(out) v(inn) i(vt) i(vsup) v(xdut.n1)

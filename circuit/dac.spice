@@ -1,4 +1,4 @@
-.subckt sylvect_dac VDD VSS IDAC D3 D2 D1 D0 N1 Y N2 X
+.subckt sylvect_dac VDD VSS IDAC D3 D2 D1 D0 N1 Y N2 X HOLD HOLDB
 
 * PMOS UNIT REFERENCE
 * IDAC is the PMOS diode. The reference holds 16 units' area, as eight devices of two units' fingers
@@ -42,6 +42,12 @@ XNREF7 NDIODE NDIODE VSS VSS sg13_hv_nmos w=8u l=20u ng=2 ; as XNREF0
 * the units' Cgd came back as unit current and took 2 % off f0 at code 15 (see the design notes).
 XPISO PGATE VSS IDAC VDD sg13_hv_pmos w=0.5u l=20u ; gate at VSS: 1.0 MOhm at slow_hot, so the line's pole sits near 30 kHz, far below f0
 XNISO NGATE VDD NDIODE VSS sg13_hv_nmos w=0.5u l=20u ; gate at VDD: 0.4 MOhm at slow_hot, the line's pole near 60 kHz
+
+* GATE-LINE SHORTS
+* Closed while IREF is absent and for a few us after it returns, so the lines settle on their diodes'
+* gm and not through the isolation channels above, which take about 6 us a time constant.
+XPSHORT PGATE HOLDB IDAC VDD sg13_hv_pmos w=1u l=0.5u
+XNSHORT NGATE HOLD NDIODE VSS sg13_hv_nmos w=1u l=0.5u
 
 * PIN INVERTERS
 * small hv logic, because the code is static and the gates see only switch gates
