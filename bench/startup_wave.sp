@@ -1,4 +1,4 @@
-Sylvect startup waveform: supply ramp from 0 V in 10 us, then 100 us
+Sylvect startup waveform: supply ramp from 0 V in 10 us, then 100 us, code 15
 .include $ROOT/circuit/filter.spice
 .include $ROOT/bench/fixture.spice
 Xdut vdd 0 ag iref d3 d2 d1 d0 vin iin z sylvect
@@ -6,6 +6,7 @@ Xdut vdd 0 ag iref d3 d2 d1 d0 vin iin z sylvect
 .control
 set wr_singlescale
 alterparam supply_start = 0
+alterparam code = 15
 reset
 save z vdd ag
 * A reset drops the save list, so it is given after it.

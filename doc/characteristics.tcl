@@ -20,6 +20,18 @@ proc csv_fields {line} {
     return $fields
 }
 
+# Figures of a deck's or command's own log, in the "name = number" form that the sign-off reads
+proc log_figures {path} {
+    set figures {}
+    foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)$} [measure::read_text $path]] {
+        if {![measure::finite $value]} {
+            error "$path prints $name = $value"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
 # ROWS
 set values {}
 foreach line [lrange [split [string trim [measure::read_text [file join $folder spec values.csv]]] \n] 1 end] {
@@ -101,11 +113,7 @@ set characteristics $text
 set text "Written by doc/characteristics.tcl from $run, fitted by its model bench (bench/model.tcl) at each\ncorner.\n\n"
 set names {}
 foreach corner $corners {
-    set log [measure::read_text [file join $folder spec model $corner command.log]]
-    foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $log] {
-        if {![measure::finite $value]} {
-            error "model bench at $corner printed $name = $value"
-        }
+    dict for {name value} [log_figures [file join $folder spec model $corner command.log]] {
         dict set model $name $corner $value
         if {$name ni $names} {lappend names $name}
     }
@@ -122,6 +130,30 @@ foreach name $names {
 
 set parameters $text
 
+# POWER-DOWN AND START-UP
+proc code_pair {figures template format} {
+    set pair {}
+    foreach code {0 15} {
+        set name [string map [list CODE $code] $template]
+        if {![dict exists $figures $name]} {
+            error "no figure $name"
+        }
+        lappend pair [format $format [dict get $figures $name]]
+    }
+    return [join $pair " / "]
+}
+set text "Written by doc/characteristics.tcl from $run, extracted. Each cell gives code 0 / code 15.\n\n"
+append text "| Corner | VDD current off (uA) | AG current off (uA) | Z - AG off (mV) | Wake-up to 1 mV (us) | HOLD falls (us) | Start-up to 1 mV (us) |\n"
+append text "|---|---|---|---|---|---|---|\n"
+foreach corner $corners {
+    set off [log_figures [file join $folder spec power_down $corner run.log]]
+    set ramp [log_figures [file join $folder spec startup $corner run.log]]
+    append text "| $corner | [code_pair $off vdd_off_codeCODE_ua %.3f] | [code_pair $off ag_off_codeCODE_ua %.3f]"
+    append text " | [code_pair $off z_off_codeCODE_mv %+.2f] | [code_pair $off wake_codeCODE_us %.2f]"
+    append text " | [code_pair $off hold_codeCODE_us %.1f] | [code_pair $ramp settle_codeCODE_us %.2f] |\n"
+}
+set power_down $text
+
 # SPLICE INTO THE DATASHEET
 # Each block replaces the lines between its two marker comments.
 proc splice {text name block} {
@@ -137,6 +169,7 @@ proc splice {text name block} {
 set text [measure::read_text $datasheet]
 set text [splice $text characteristics $characteristics]
 set text [splice $text "model parameters" $parameters]
+set text [splice $text "power-down" $power_down]
 set stream [open $datasheet w]
 puts -nonewline $stream $text
 close $stream

@@ -204,3 +204,86 @@ load steps and code steps. Each case below was checked against the run that show
      - moderate
      - The port table states 25 uA.
      - the tune bench prints the AG sink current at code 15 at every corner (ag_sink_code15_ua)
+
+Review of the built filter
+--------------------------
+
+The signed-off filter was run outside CI on the extracted core at 29 crossings, with AG, IREF, the
+sources and the load moved, code steps, supply ramps and dips, and IREF held at zero. The plan for
+power-down and for the whole-filter macro was then read once more. Each case below was checked against
+the run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - Turning IREF off leaves the output stage driving Z. With the bias gone the first-stage node falls,
+       the PMOS follower stays on and holds Z at 1.00 V (tt) to 1.46 V (fast_hot), and the AG source
+       delivers 17 to 39 uA into the load while VDD draws only nanoamperes.
+     - serious
+     - A power-down detector (circuit/power_down.spice) senses IREF by a copy of it against a fixed
+       leak and, while IREF is absent, closes a switch from the first-stage node to Z, so the follower
+       sits at Vgs = 0 and Z is released to AG through its load. It costs the leak, 0.3 to 0.7 uA.
+     - power_down bench at every corner, codes 0 and 15: rows powerdown_vdd, powerdown_ag, powerdown_z
+       and wakeup; planted fault dropped_detector_leak
+   * - 22
+     - Pulling the follower's gate to VDD in power-down, as first planned, turns the input transistor on
+       that node on backwards through the floating tail, and the mirror then sinks tens of uA from it.
+     - serious
+     - The detector ties the first-stage node to Z instead, which leaves every device of the buffer at
+       Vgs = 0 with no junction forward biased.
+     - power_down bench, row powerdown_vdd at every corner, fast_hot and fast_cold included
+   * - 23
+     - Wake-up and start-up at code 15 wait on the gate-line isolation. The PMOS unit gate line drifts
+       with IREF off, or lags the supply ramp, and returns through its isolation channel (about 6 us);
+       at code 15 its error shows at X as 15 units' current in R2. Start-up at code 15 read 52.7 us at
+       slow_hot, over the 50 us limit, and the startup bench ran code 0 alone.
+     - serious
+     - The detector also shorts both isolation channels while IREF is absent and for 11 to 15 us after
+       it returns (HOLD), longer than a 10 us supply ramp, so the lines settle on their diodes. The
+       channels stay in place in operation, so f0 is unchanged. The startup bench runs codes 0 and 15.
+     - startup bench (row startup, worse of codes 0 and 15) and power_down bench (row wakeup) at every
+       corner
+   * - 24
+     - A documented make target fails on a fresh clone: ``make tune`` needs the GDS that ``make layout``
+       writes.
+     - moderate
+     - Every target that simulates or reads a built file builds it first.
+     - each target of the README tried on a fresh clone
+   * - 25
+     - No run shows a circuit fault moving a figure of the model. The DAC fault fails the transistor row
+       tuning_step, but nothing reads the model fitted to the faulty core.
+     - moderate
+     - The model bench prints the model's own largest step and its reversals, held by the rows
+       model_tuning_step and model_tuning_monotonic at tt.
+     - model bench; fault extra_y_msb_unit_model (the same patch as extra_y_msb_unit) fails
+       model_tuning_step
+   * - 26
+     - CI leaves little room for the macro. The filter bench spends about 330 s of CPU a corner.
+     - moderate
+     - The filter bench is shortened, with its figures checked before and after (design notes).
+     - CI time of a clean-clone run in the README
+   * - 27
+     - A wire resistance shared by M1's source and the C2 and R2 return moves f0 unseen, since extraction
+       is capacitance only.
+     - moderate
+     - Not built yet: the whole-filter macro, where this return is drawn, stands in signoff/pending.
+     - none yet
+   * - 28
+     - A receiver's router may cross C1, C2, Y or X, since a LEF written from drawn metal alone leaves
+       the upper metals over the capacitors open.
+     - moderate
+     - Not built yet: the macro and its LEF stand in signoff/pending.
+     - none yet
+   * - 29
+     - A fault could simulate a stale macro once the benches run the extracted macro and a fault's build
+       draws only the core.
+     - moderate
+     - Not built yet: the macro stands in signoff/pending.
+     - none yet

@@ -60,7 +60,7 @@ reset
 startup = runs . "/startup_wave/spec/startup_wave/tt/startup.txt"
 eval style
 set output images . "/startup.png"
-set multiplot layout 2,1 title "Start-up from a 10 us supply ramp at tt, code 0, extracted core"
+set multiplot layout 2,1 title "Start-up from a 10 us supply ramp at tt, code 15, extracted core"
 set xrange [0:110]
 set lmargin 10
 set format x ""

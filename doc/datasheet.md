@@ -227,15 +227,39 @@ extracted, in uW:
 The specification's limit of 500 uW applies at tt. The supply current scales with VDD and with the PTAT
 reference, so fast_hot (3.6 V, 85 C) draws the most.
 
-## Start-up
+## Start-up and power-down
 
-The supply and AG ramp from 0 V in 10 us, with IREF following the supply as a real source would, and the
-filter starts by itself, with no enable or start-up circuit. Start-up time runs from
-the end of the ramp until Z stays within 1 mV of its final level, which comes from the operating point
-at full supply. It is the specification's start-up row (at most 50 us), judged at code 0 at every corner
-in the electrical characteristics above. At tt the startup_wave bench (`signoff sim
-signoff/sylvect.toml startup_wave --corner tt`, 2026-12-24, commit 33018a6), extracted, reads 8.0 us,
-and the plot is its waveform.
+Every branch of the filter is a copy of IREF, so the receiver turns the filter off by turning IREF off.
+No pin is added. A power-down detector in the core compares a copy of IREF with a fixed leak of 0.3 to
+0.7 uA, which is all that it draws in operation. With IREF absent it ties the voltage buffer's
+first-stage node to Z, so the PMOS follower sits at Vgs = 0 and Z is released to AG through its load,
+and every other branch is off with its bias. The VDD and AG currents then fall to leakage.
+
+The unit gate lines are fed from their diodes through long channels that keep the signal at f0 off the
+units (Code changes, below). Those channels would take about 6 us a time constant to bring the lines back
+after IREF returns or during a supply ramp, and at code 15 the error of the PMOS line shows at Z. The
+detector therefore also shorts both channels while IREF is absent and until its timer (HOLD) has run out
+after IREF returns, 11 to 15 us, which is longer than a 10 us supply ramp. Z reaches its operating level
+within 1 mV about 3 us after IREF returns. While HOLD is asserted the gate lines sit on their diodes,
+which lowers f0 at code 15 by up to 2 %, so f0 is at its value once HOLD falls. The release moves Z by
+less than 0.3 mV.
+
+The power-down bench (bench/power_down.sp) turns IREF off over 1 us, holds it off for 50 us and turns it
+back on over 1 us, at codes 0 and 15, with the usual AG source and Z load. The off-state figures are
+averages over the last 5 us of the off time, and wake-up runs from the start of IREF's return until Z
+stays within 1 mV of its level from the operating point with IREF on. The start-up bench
+(bench/startup.sp) ramps the supply and AG from 0 V in 10 us, with IREF following the supply as a real
+source would, and start-up runs from the end of the ramp until Z stays within 1 mV of its level at full
+supply. The project holds the off-state currents to 1 uA each, Z - AG to 50 mV and wake-up to 20 us,
+each the worse of codes 0 and 15, and the specification's start-up row (at most 50 us) at codes 0 and 15.
+Min, typ and max of these rows are in the electrical characteristics above, and every corner below.
+
+<!-- begin power-down, written by doc/characteristics.tcl -->
+<!-- end power-down -->
+
+The current into the code pins with IREF off is below 1 pA at every corner (pins_off figures of the
+same benches). At tt the startup_wave bench (`signoff sim signoff/sylvect.toml startup_wave --corner
+tt`, 2026-12-24, commit 33018a6), extracted, shows the ramp at code 0 before the detector was added.
 
 ![Start-up](img/startup.png)
 
