@@ -411,9 +411,10 @@ def idac_half():
 
 bias_rows = [Row("n", [iref_half(), idac_half()], ["VSS", "IREF", "IDAC"], align="top"),
              Row("n", [idac_half(), iref_half()], ["VSS", "IREF", "IDAC"], align="top")]
-# buffer bias copy and the NMOS gate-line channel
-vbp_row = Row("n", [nmos(20, 20, 4, "VSS", "VBP", "IREF"), nmos(0.5, 20, 1, "NDIODE", "NGATE", "VDD")],
-              ["VSS", "IREF", "VBP", "NDIODE", "NGATE", "VDD"], align="top")
+# buffer bias copy, the NMOS gate-line channel and its short
+vbp_row = Row("n", [nmos(20, 20, 4, "VSS", "VBP", "IREF"), nmos(0.5, 20, 1, "NDIODE", "NGATE", "VDD"),
+                    nmos(1, 0.5, 1, "NDIODE", "NGATE", "HOLD")],
+              ["VSS", "IREF", "VBP", "NDIODE", "NGATE", "VDD", "HOLD"], align="top")
 
 # The 1/4 um load mirror is split into two 0.5 um halves a side, ABBA.
 load_mirror = abba(nmos, (0.5, 4, 1, "VSS", "BUF_D1", "BUF_D1"), (0.5, 4, 1, "VSS", "BUF_N1", "BUF_D1"))
@@ -424,6 +425,23 @@ for bit in range(4):
     logic_n.append(nmos(1, 0.5, 1, "VSS", "DB%d" % bit, "D%d" % bit))
     logic_n.append(nmos(1, 0.5, 1, "VSS", "DP%d" % bit, "DB%d" % bit))
 small_n = Row("n", logic_n, ["VSS"] + bits("D%d") + bits("DB%d") + bits("DP%d"), align="top")
+
+# POWER-DOWN DETECTOR
+# TIMER carries a 0.3 pF timing capacitor, so its devices are grouped at the right end of the NMOS row
+# and over it in the PMOS row, with the capacitor beside them and a short trunk of their own.
+detector_n = Row("n", [
+    nmos(10, 20, 2, "VSS", "OFF", "IREF"),              # IREF copy
+    nmos(0.5, 2, 1, "VSS", "HOLDB", "HOLD"),
+    nmos(0.5, 4, 1, "VSS", "HOLD", "TIMER"),
+    nmos(1, 0.5, 1, "VSS", "TIMER", "OFF"),             # timer reset
+], ["VSS", "IREF", "OFF", "HOLD", "HOLDB", "TIMER"], align="top")
+detector_p = Row("p", [
+    37.0,                                               # tracks only, up to the timer group
+    pmos(0.5, 2, 1, "VDD", "HOLDB", "HOLD"),
+    pmos(0.5, 4, 1, "VDD", "HOLD", "TIMER"),
+    pmos(0.5, 8, 1, "VDD", "TIMER", "VBP"),             # timer source
+    pmos(0.5, 100, 1, "OFF", "VDD", "VSS"),             # leak, OFF on its near end
+], ["VDD", "VBP", "VSS", "OFF", "HOLD", "HOLDB", "TIMER"])
 
 # NMOS UNIT ARRAY
 # X keeps quiet neighbours (VSS and the NMOS diode), away from Y and the Y groups.
@@ -471,10 +489,11 @@ for bit in range(4):
 bias_p = Row("p", [
     pmos(160, 2, 16, "NCOPY", "NDIODE", "NDIODE"),      # level shift
     pmos(0.5, 20, 1, "IDAC", "PGATE", "VSS"),           # PMOS gate-line channel
+    pmos(1, 0.5, 1, "IDAC", "PGATE", "HOLDB"),          # gate-line short
     pmos(20, 2, 2, "VDD", "VBP", "VBP"),
     pmos(16, 2, 2, "VDD", "BUF_TAIL", "VBP"),
     pmos(140, 2, 14, "VDD", "Z", "VBP"),
-] + logic_p, ["VDD", "NCOPY", "NDIODE", "IDAC", "PGATE", "VBP", "BUF_TAIL", "Z", "VSS"] + bits("D%d") + bits("DB%d") + bits("DP%d"), align="top")
+] + logic_p, ["VDD", "NCOPY", "NDIODE", "IDAC", "PGATE", "VBP", "BUF_TAIL", "Z", "VSS"] + bits("D%d") + bits("DB%d") + bits("DP%d") + ["HOLDB"], align="top")
 
 # VOLTAGE BUFFER
 pair = abba(pmos, (40, 1, 4, "BUF_TAIL", "BUF_D1", "X"), (40, 1, 4, "BUF_TAIL", "BUF_N1", "ZSENSE"))
@@ -491,7 +510,7 @@ mirror_row = Row("n", load_mirror, ["BUF_D1", "VSS", "BUF_N1"], pitch=1.0, align
 # Rows stack upwards from the bias. Y, N2 and X are the nets that move f0, so the Y switches sit
 # between the NMOS array and the common-gate pair, and the node-2 row right above the pair.
 STACK = (
-    bias_rows + [vbp_row, small_n]
+    bias_rows + [vbp_row, small_n, detector_n, detector_p]
     + nmos_array
     + [y_switches]
     + cg_rows
@@ -547,8 +566,12 @@ def build():
         for x in (left + 0.84, right - 0.84):
             side_tap(x, buffer_row.y, buffer_row.y + buffer_row.high, buffer_row.tracks[net])
             buffer_row.mark(net, x)
+    nwell(detector_p.x0 - 0.60 - 0.70, detector_p.y - 0.70,
+          detector_p.x1 + 0.90 + 0.70, detector_p.y + detector_p.tap_activ[1] + 0.70)
 
     compensation(follower.right + 4.0, buffer_row.y)
+    timer_capacitor(detector_n.x1 + 5.30, (vbp_row.y + vbp_row.top + detector_p.y + detector_p.bottom) / 2 - 7.0)
+    power_down_switch()
     bus = route()
     box(TGO, -bus - 2.0, -2.0, max(row.x1 for row in STACK) + RING + 3.0, max(row.y + row.top for row in STACK) + 3.0)
 
@@ -560,25 +583,65 @@ def compensation(x, y):
     top.insert(pya.DCellInstArray(variant, pya.DTrans(pya.DVector(snap(x), snap(y)))))
     middle = y + 9.0
 
-    bottom = x - 0.30
+    plate_contacts(x, middle, 18.0, buffer_row, "VSS", "BUF_N1")
+
+
+def timer_capacitor(x, y):
+    # Ct as one 14 um cmim, top plate (TopMetal1) on TIMER and taken out on the left, towards the timer devices.
+    declaration = library.layout().pcell_declaration("cmim")
+    variant = layout.add_pcell_variant(library, declaration.id(), {"w": "14u", "l": "14u"})
+    top.insert(pya.DCellInstArray(variant, pya.DTrans(pya.DVector(snap(x), snap(y)))))
+    trunk = plate_contacts(x, y + 7.0, 14.0, detector_n, "VSS", "TIMER", side=-1)
+    detector_p.mark("TIMER", trunk)
+    local_trunks["TIMER"] = trunk
+
+
+def plate_contacts(x, middle, size, row, bottom_net, top_net, side=1):
+    # Via stacks to Metal3 from the bottom plate inside one edge and from the top plate beyond the
+    # other (right for side 1, left for -1), each dropped to its net's track in the row. Returns the
+    # x of the top plate's drop.
+    centre = x + size / 2
+    bottom = centre - side * (size / 2 + 0.30)
     via4(bottom, middle)
     via3(bottom, middle)
     square(METAL4, bottom, middle, 0.42)
-    plate = x + 20.50
-    box(TOPMETAL1, x + 17.0, middle - 0.90, plate + 1.00, middle + 0.90)
+    plate = centre + side * (size / 2 + 2.50)
+    box(TOPMETAL1, centre + side * (size / 2 - 1.0), middle - 0.90, plate + side * 1.00, middle + 0.90)
     square(TOPVIA1, plate, middle, 0.42)
-    box(METAL5, plate - 0.31, middle - 0.31, plate + 1.10, middle + 0.31)
-    via4(plate + 0.80, middle)
-    via3(plate + 0.80, middle)
-    square(METAL4, plate + 0.80, middle, 0.42)
-    square(METAL3, plate + 0.80, middle, 0.42)
+    box(METAL5, plate - side * 0.31, middle - 0.31, plate + side * 1.10, middle + 0.31)
+    contact = plate + side * 0.80
+    via4(contact, middle)
+    via3(contact, middle)
+    square(METAL4, contact, middle, 0.42)
+    square(METAL3, contact, middle, 0.42)
     square(METAL3, bottom, middle, 0.42)
 
-    for net, xs in (("VSS", bottom), ("BUF_N1", plate + 0.80)):
-        track = buffer_row.tracks[net]
+    for net, xs in ((bottom_net, bottom), (top_net, contact)):
+        track = row.tracks[net]
         vwire(METAL3, xs, min(track, middle) - 0.145, max(track, middle) + 0.145)
         via2(xs, track)
-        buffer_row.mark(net, xs)
+        row.mark(net, xs)
+    return contact
+
+
+# POWER-DOWN SWITCH
+def power_down_switch():
+    # XMOFF sits just above the Z well at the follower's left end, with its source on the well tie below
+    # and its drain on the follower's gate bar, so Z and the first-stage node gain no track. Its gate
+    # reaches an OFF track above the mirror row, where no other Metal2 runs.
+    switch = nmos(1, 0.5, 1, "Z", "BUF_N1", "OFF")
+    tie = follower.x - 0.66
+    well_top = buffer_row.y + buffer_row.high + 0.70
+    switch.place(tie - 0.15, well_top + 0.80)
+    track = mirror_row.y + mirror_row.top + 0.50
+    gate = switch.gate_leg({"OFF": track})
+    outside_tracks.append(("OFF", track, gate, gate))
+
+    source, drain = switch.strips()
+    bar = buffer_row.y + buffer_row.high
+    box(METAL1, source - 0.08, bar - 0.10, source + 0.08, switch.y + 0.05)
+    box(METAL1, drain - 0.08, bar + 0.25, drain + 0.08, switch.y + 0.05)
+    box(METAL1, drain - 0.08, bar + 0.25, follower.x + 0.50, bar + 0.51)
 
 
 # ROUTING
@@ -586,6 +649,11 @@ def compensation(x, y):
 # track runs from the trunk to the last device on the net.
 PORTS = ["VDD", "VSS", "AG", "IREF", "D3", "D2", "D1", "D0", "Y", "X", "Z", "ZSENSE"]
 TRUNK_ORDER = ["Y", "AG", "N2", "VSS", "X", "N1", "VDD"]
+# The power-down nets take the outer edge of the bus, so that no earlier trunk moves. The short HOLD
+# trunk goes first, which keeps the long HOLDB and OFF trunks about 2 um from the Y groups and Z.
+OUTER_TRUNKS = ["HOLD", "HOLDB", "OFF"]
+outside_tracks = []  # (net, y, low, high) of Metal2 tracks that belong to no row
+local_trunks = {}  # net: x of a Metal3 trunk among the rows, in place of one in the bus
 
 
 def route():
@@ -596,9 +664,14 @@ def route():
             uses.setdefault(net, []).append((row.tracks[net], low, high))
         if row.gate_line is not None:
             uses.setdefault(row.gate_line, []).append((row.gate_y, row.gate_x, row.gate_x))
-    trunked = [net for net in uses if len(uses[net]) > 1 or net in PORTS]
-    ordered = [net for net in TRUNK_ORDER if net in trunked] + sorted(net for net in trunked if net not in TRUNK_ORDER)
+    for net, y, low, high in outside_tracks:
+        uses.setdefault(net, []).append((y, low, high))
+    trunked = [net for net in uses if (len(uses[net]) > 1 or net in PORTS) and net not in local_trunks]
+    ordered = ([net for net in TRUNK_ORDER if net in trunked]
+               + sorted(net for net in trunked if net not in TRUNK_ORDER + OUTER_TRUNKS)
+               + [net for net in OUTER_TRUNKS if net in trunked])
     trunk_x = {net: -2.20 - i * TRACK_PITCH for i, net in enumerate(ordered)}
+    trunk_x.update(local_trunks)
 
     for net, spans in uses.items():
         for y, low, high in spans:
