@@ -34,7 +34,7 @@ foreach code 0 15
   meas tran error_end find z_error at=113u
   meas tran last_out when z_error=1m cross=last
   let hold = v(xdut.xfilter.xcore.hold)
-  meas tran hold_end when hold=1.5 fall=last
+  meas tran hold_off avg hold from=48u to=53u
   let vdd_ua = -vdd_current*1e6
   let ag_ua = abs(ag_current)*1e6
   let pins_ua = pin_sum/1k*1e6
@@ -49,8 +49,13 @@ foreach code 0 15
   echo "pins_off_code{$code}_ua = $&pins_ua"
   echo "z_off_code{$code}_mv = $&z_mv"
   echo "wake_code{$code}_us = $&wake"
-  let hold_us = (hold_end - 53u)*1e6
-  echo "hold_code{$code}_us = $&hold_us"
+  if hold_off gt 1.5
+    meas tran hold_end when hold=1.5 fall=last
+    let hold_us = (hold_end - 53u)*1e6
+    echo "hold_code{$code}_us = $&hold_us"
+  else
+    echo "HOLD was not asserted with IREF off at code $code"
+  end
 
 * WORSE OF THE TWO CODES
 * HOLD is the detector's signal that shorts the gate-line isolation, so f0 is at its value once it falls.

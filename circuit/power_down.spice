@@ -8,10 +8,10 @@ XMLEAK OFF VSS VDD VDD sg13_hv_pmos w=0.5u l=100u ; 0.29 to 0.72 uA over the cor
 
 * SETTLING TIMER
 * TIMER is held at VSS while IREF is absent and charges from the bias diode once it returns, so HOLD
-* stays asserted for a few us after the bias is back and the gate lines settle on their diodes.
+* stays asserted for 12 to 17 us after the bias is back and the gate lines settle on their diodes.
 XMTIME TIMER VBP VDD VDD sg13_hv_pmos w=0.5u l=8u ; about 30 nA from the 5 uA bias diode
 XMRESET TIMER OFF VSS VSS sg13_hv_nmos w=1u l=0.5u
-XCT TIMER VSS cap_cmim w=14u l=14u ; 0.3 pF, HOLD falls 11 to 15 us after IREF returns, past the end of a 10 us supply ramp
+XCT TIMER VSS cap_cmim w=14u l=14u ; 0.3 pF, HOLD falls 12 to 17 us after IREF returns, past the end of a 10 us supply ramp
 
 * HOLD DRIVERS
 XINVTN HOLD TIMER VSS VSS sg13_hv_nmos w=0.5u l=4u ; long, since TIMER crosses the threshold slowly

@@ -217,6 +217,45 @@ replaced the schematic's estimates (Y 50 fF, X 40 fF, N2 30 fF, Z 40 fF): Y 464 
   node-2 and Y signals off the unit gates at f0, which holds f0 at code 15, and a lower resistance or
   a capacitor on the line trades that against settling. The datasheet states the settling.
 
+Power-down
+----------
+
+IREF off is the filter's power-down mode. The detector (circuit/power_down.spice) pulls its node OFF
+down by a copy of IREF and up by a fixed leak. While IREF is absent OFF closes a switch from the
+buffer's first-stage node to Z and holds the timer TIMER at VSS, and HOLD, the timer inverted, shorts
+both gate-line isolation channels. The power-down bench (``signoff sim signoff/sylvect.toml power_down
+--corner C``) and the startup bench, now at codes 0 and 15, cover it.
+
+- **An NMOS leak was too strong.** A 0.5/100 um hv NMOS with its gate at VDD carries 0.9 to 2.8 uA over
+  the corners (device deck at the five corners, outside the project), three to four units' current for
+  a part that should cost about one. Fix: a 0.5/100 um PMOS with its gate at VSS, 0.29 to 0.72 uA, against a
+  copy of 2.0 to 3.0 uA. With IREF present the copy sits in triode, so the leak is the whole cost.
+- **A short hold released the gate lines in the middle of the supply ramp.** With a 0.22 pF timer fed
+  by 60 nA, HOLD fell about 6 us after IREF returned, and start-up at code 15, slow_hot, read 37.8 us on
+  the schematic (startup bench). Cause: the timer rose at 0.25 V/us, faster than half the supply does in
+  a 10 us ramp, so it crossed the inverter threshold while VDD was still rising, and the PMOS gate line
+  then lagged the supply through its isolation channel. Fix: 0.3 pF fed by about 30 nA, so HOLD falls
+  12 to 17 us after IREF returns and after the end of the ramp. Start-up at code 15 now reads 1.3 us at
+  slow_hot and slow_cold on the extracted core, and wake-up stays near 3 us because Z settles while the
+  lines are still shorted.
+- **The second pass of a deck read the first pass's operating point.** The power-down and startup decks
+  loop over codes 0 and 15, and took the final level as ``op1.final``, which at code 15 is still code
+  0's operating point. Wake-up at code 15 then read 60 us (never within 1 mV) at tt. Fix: the final
+  level is carried into the transient as a variable.
+- **The HOLD timing voided a faulty run.** With the leak left out HOLD never rises, the measure of its
+  fall found nothing, and the run gave no figure, which a fault check counts as a crash. Fix: the bench
+  measures HOLD only when it was asserted in the off time, and says so otherwise.
+- **TIMER loaded by its own wiring.** The first layout spread the timer devices along a 120 um row and
+  ran TIMER through the bus beside HOLD and OFF, which put 103 fF on the 0.3 pF node and would have
+  stretched HOLD by about a third. Fix: the timer devices stacked over each other with the capacitor
+  beside them and a short trunk of their own, 10.9 fF.
+- **New trunks beside Y_G3 and Z.** With OFF next to the bus it ran 1.2 um from the Y_G3 trunk (2.5 fF)
+  and picked up 0.76 fF to Z. Fix: the short HOLD trunk goes first, so HOLDB and OFF sit about 1.9 um
+  further out, and Z sees 0.34 fF of OFF.
+
+With the detector drawn, the extracted core reads the same f0 at the coverage corners as before it, to
+within 0.003 % (tune bench at slow_hot and fast_cold, one run each before and after).
+
 Voltage buffer
 --------------
 

@@ -245,7 +245,7 @@ the run that shows it.
        at code 15 its error shows at X as 15 units' current in R2. Start-up at code 15 read 52.7 us at
        slow_hot, over the 50 us limit, and the startup bench ran code 0 alone.
      - serious
-     - The detector also shorts both isolation channels while IREF is absent and for 11 to 15 us after
+     - The detector also shorts both isolation channels while IREF is absent and for 12 to 17 us after
        it returns (HOLD), longer than a 10 us supply ramp, so the lines settle on their diodes. The
        channels stay in place in operation, so f0 is unchanged. The startup bench runs codes 0 and 15.
      - startup bench (row startup, worse of codes 0 and 15) and power_down bench (row wakeup) at every

@@ -239,7 +239,7 @@ The unit gate lines are fed from their diodes through long channels that keep th
 units (Code changes, below). Those channels would take about 6 us a time constant to bring the lines back
 after IREF returns or during a supply ramp, and at code 15 the error of the PMOS line shows at Z. The
 detector therefore also shorts both channels while IREF is absent and until its timer (HOLD) has run out
-after IREF returns, 11 to 15 us, which is longer than a 10 us supply ramp. Z reaches its operating level
+after IREF returns, 12 to 17 us, which is longer than a 10 us supply ramp. Z reaches its operating level
 within 1 mV about 3 us after IREF returns. While HOLD is asserted the gate lines sit on their diodes,
 which lowers f0 at code 15 by up to 2 %, so f0 is at its value once HOLD falls. The release moves Z by
 less than 0.3 mV.
