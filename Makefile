@@ -4,6 +4,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: test
 
+# Every signoff sim reads the schematic, which includes the typed-out arrays
+ARRAYS := circuit/dac_arrays.spice
+
+$(ARRAYS): circuit/dac_arrays.tcl
+	tclsh circuit/dac_arrays.tcl
+
 netlist:
 	tclsh circuit/dac_arrays.tcl
 	@git diff --quiet -- circuit/dac_arrays.spice || { echo "circuit/dac_arrays.spice differs from what circuit/dac_arrays.tcl types out"; exit 1; }
@@ -25,13 +31,13 @@ build/model/sylvect_vcii.osdi: model/sylvect_vcii.va
 	mkdir -p build/model
 	openvaf model/sylvect_vcii.va -o $@
 
-tune:
+tune: layout $(ARRAYS)
 	signoff sim signoff/sylvect.toml tune --corner tt
 
 unit:
 	tclsh tests/run.tcl
 
-signoff:
+signoff: layout model $(ARRAYS)
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
@@ -41,18 +47,18 @@ pending:
 test: netlist layout model unit rules-test rules pending signoff
 
 # Outside CI. sigma of f0 with mismatch on in one group of devices at a time, at the two coverage corners.
-sensitivity:
+sensitivity: $(ARRAYS)
 	signoff sim signoff/sylvect.toml sensitivity --schematic --corner fast_cold --samples 40 -j 3 --out build/signoff/sensitivity_fast_cold
 	signoff sim signoff/sylvect.toml sensitivity --schematic --corner slow_hot --samples 40 -j 3 --out build/signoff/sensitivity_slow_hot
 
 # Outside CI. The two coverage rows with 200 mismatch samples each.
-mismatch200:
+mismatch200: layout $(ARRAYS)
 	signoff sim signoff/sylvect.toml cover_code0 --corner fast_cold --samples 200 -j 3 --out build/signoff/mismatch200_code0
 	signoff sim signoff/sylvect.toml cover_code15 --corner slow_hot --samples 200 -j 3 --out build/signoff/mismatch200_code15
 
 # Outside CI. THD against input level on the model at every corner, with one transistor point each at tt.
 .PHONY: sweeps
-sweeps: layout model
+sweeps: layout model $(ARRAYS)
 	rm -rf build/sweeps
 	mkdir -p build/sweeps
 	echo "make sweeps, $$(date -u '+%Y-%m-%d %H:%M UTC'), commit $$(git rev-parse --short HEAD)" > build/sweeps/run.txt
@@ -64,7 +70,7 @@ sweeps: layout model
 
 # Outside CI. Block benches and tune at the crossings of crossings/sylvect_crossings.toml, four at a time.
 .PHONY: crossings
-crossings:
+crossings: layout $(ARRAYS)
 	rm -rf build/crossings
 	mkdir -p build/crossings
 	echo "make crossings, $$(date -u '+%Y-%m-%d %H:%M UTC'), commit $$(git rev-parse --short HEAD)" > build/crossings/run.txt
@@ -77,7 +83,7 @@ crossings:
 
 # LU.b and the wide-metal spacing, measured by our own script on the drawn core
 .PHONY: rules rules-test
-rules:
+rules: layout
 	$${PYTHON_EXE:-python3} layout/rules.py build/gds/sylvect_core.gds sylvect_core
 
 rules-test:
@@ -91,7 +97,7 @@ clean:
 # stops with an error, after the other plots, until it exists.
 CORNERS := tt,slow_cold,fast_hot,slow_hot,fast_cold
 .PHONY: datasheet
-datasheet: layout
+datasheet: layout $(ARRAYS)
 	rm -rf build/datasheet
 	mkdir -p build/datasheet doc/img
 	echo "make datasheet, $$(date -u '+%Y-%m-%d %H:%M UTC'), commit $$(git rev-parse --short HEAD)" > build/datasheet/run.txt
