@@ -18,8 +18,12 @@ meas ac f0 when slope=0
 echo "$&f0" > filter_f0.txt
 let low = f0/10
 let high = f0*10
+
+* The step holds 40 points a period of the 10 f0 tone, at which gear damps that tone by about 3 %.
+* At 20 points it damps it by about 12 % and lp_select_db reads about 1 dB high.
+* Four periods of f0 settle every tone, and the post step reads the last period of f0/10.
 let step = 1/(high*40)
-let stop = 30/f0
+let stop = 14/f0
 set low = $&low
 set f0 = $&f0
 set high = $&high
