@@ -320,6 +320,52 @@ Benches and tools
   core after their first reset, and the conditions bench grew past 12 GB. Fix: the save list is given
   again after every reset. A noise analysis under a save list has no data ("no data saved for Noise
   analysis"), so the noise bench deletes the list before its ``noise`` line.
+- **The filter bench took the most CPU in CI.** Its two transients ran to 30/f0 at 40 points a period of
+  the 10 f0 tone, about 330 s of CPU a corner, and the post step read two periods of f0/10. Fix: the
+  transients stop at 14/f0, four periods of f0 of settling and one period of f0/10 read, with the same
+  step, which takes half the CPU time (paired runs at tt: 349 to 376 s before, 171 to 196 s after).
+  The measurement's own resolution, from one settled record read with windows that should agree, is
+  about 0.005 dB on bp_select_db and 0.006 dB on lp_select_db, and the figures moved by less (runs of
+  ``signoff sim signoff/sylvect.toml filter --corner C`` before and after, commit 345abde's circuit):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - bp_select_db before
+       - bp_select_db after
+       - lp_select_db before
+       - lp_select_db after
+     * - tt
+       - 10.5048
+       - 10.5014
+       - 47.3380
+       - 47.3380
+     * - slow_cold
+       - 10.2752
+       - 10.2702
+       - 46.3383
+       - 46.3380
+     * - fast_hot
+       - 10.7589
+       - 10.7563
+       - 49.0390
+       - 49.0390
+     * - slow_hot
+       - 10.2306
+       - 10.2270
+       - 46.4035
+       - 46.4042
+     * - fast_cold
+       - 10.7788
+       - 10.7753
+       - 48.9477
+       - 48.9491
+
+  The tone amplitudes moved by 0.06 % or less. A shorter settling of three periods of f0 moved
+  lp_select_db by about 0.01 dB, and 20 points a period of the 10 f0 tone read lp_select_db 0.9 dB high,
+  so neither was taken. The step itself reads the 10 f0 amplitudes 2 to 3 % low against 80 points a
+  period, which leaves lp_select_db about 0.2 to 0.3 dB high, far from its 30 dB limit.
 - **make datasheet stopped at the power bench.** Run at all five corners, the power bench reported the
   power row, which the specification sets at tt alone, as missed at fast_hot (534 uW), ``signoff sim``
   exited non-zero, and xargs stopped the remaining benches and the plots. Fix: the target runs power at

@@ -29,7 +29,8 @@ steady over temperature.
 | sylvect_dac | circuit/dac.spice | unit references, pin inverters, switch drivers |
 | sylvect_dac_arrays | circuit/dac_arrays.spice | the four unit arrays, typed out by circuit/dac_arrays.tcl |
 | sylvect_current_buffer | circuit/current_buffer.spice | M1, M2, the node-2 diode and its mirror to X |
-| sylvect_voltage_buffer | circuit/voltage_buffer.spice | PMOS pair, NMOS mirror load, PMOS follower, Cc |
+| sylvect_voltage_buffer | circuit/voltage_buffer.spice | PMOS pair, NMOS mirror load, PMOS follower, Cc, power-down switch |
+| sylvect_power_down | circuit/power_down.spice | IREF detector and settling timer for power-down and wake-up |
 | sylvect_core | circuit/core.spice | the blocks above; the drawn core, from layout/sylvect_core.py |
 | sylvect_filter, sylvect | circuit/filter.spice | core, C1 and C2 (cap_cmim), R2 and RAG (rppd); sylvect ties ZSENSE to Z |
 
@@ -39,11 +40,16 @@ steady over temperature.
 |---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V |
 | AG | analog ground | VDD/2; the source impedance and offset that coverage allows, and the current the source must sink, are in the datasheet's operating conditions |
-| IREF | reference current | 10 uA x T/300.15 K into the pin, from a source at VDD |
+| IREF | reference current | 10 uA x T/300.15 K into the pin, from a source at VDD; turning it off powers the filter down |
 | D3..D0 | tuning code, D3 the MSB | 3.3 V CMOS, always driven; code 0 gives the lowest f0 |
 | VIN | BP input, through C1 | driven through 50 Ohm |
 | IIN | LP input (the Y node) | current from a source of 1 MOhm or more |
 | Z | output | load 2 pF parallel 20 kOhm to AG |
+
+Turning IREF off powers the filter down, since every branch is a copy of it. A detector in the core
+then releases Z to AG through its load, and VDD and AG carry leakage only. When IREF returns, Z is back
+within 1 mV of its level in about 3 us, and f0 is at its value once the detector's timer has run out,
+12 to 17 us after IREF returns. The datasheet gives the figures at every corner.
 
 The filter carries about 40 Ohm of its own (RAG) between the AG pin and the core, C2 and R2, because
 f0 depends on the impedance in series with M1's source. The benches drive AG through 10 Ohm.
@@ -133,6 +139,8 @@ left. From the bottom up:
 
 - the IREF diode and the DAC copy in halves, crossed over two rows, and the buffer bias copy
 - the pin inverters and switch drivers
+- the power-down detector, an NMOS row and a PMOS row in a well of its own, with the timer capacitor
+  beside them
 - the NMOS unit array (Y sink, X sink and the halves of the 16-unit NMOS diode), common centroid about its
   centre unit, with dummies and a substrate guard ring
 - the Y switches, then M1 and M2 in sixteen 160/1 um pieces, ABBA over BAAB
@@ -201,6 +209,7 @@ against a reference clock is later work.
 | Command | What it does |
 |---|---|
 | `make layout` | draws the core into build/gds/sylvect_core.gds |
+| `make layout-png` | redraws doc/layout.png from the built core |
 | `make tune` | the tune bench at tt, printing f0 for every code, the largest step and the span |
 | `make rules` | our own LU.b and wide-metal measurement on the built core |
 | `make model` | compiles model/sylvect_vcii.va into build/model/sylvect_vcii.osdi |
@@ -212,7 +221,8 @@ against a reference clock is later work.
 | `make sensitivity` | outside CI: sigma(f0) with mismatch on in one group of devices at a time, on the schematic |
 | `signoff sim signoff/sylvect.toml BENCH --corner CORNER` | one bench at one corner, while designing |
 
-CI (`.ci/run`) installs what is missing and calls `make test`.
+Every target builds the layout, the model and the DAC arrays that it needs, so each one runs on a fresh
+clone. CI (`.ci/run`) installs what is missing and calls `make test`.
 
 ## Model
 
@@ -225,7 +235,9 @@ transistors' over the 16 codes (row model_f0), and `make sweeps` runs the long T
 ## Open items
 
 signoff/pending lists every row, part and fault that is not met or not built yet, each with its reason.
-`make test` prints it. It is empty now.
+`make test` prints it. It holds one item: the whole-filter macro sylvect (core, C1, C2, R2 and RAG drawn
+as one cell, with its LEF), whose locked limits are copied to signoff/sylvect_macro.limits.toml and
+which no configuration runs yet.
 
 ## CI time
 

@@ -190,6 +190,10 @@ integrated output noise above, both in rms at Z:
 | fast_cold | 34.3 dB (25.8 mVpp in) | 37.2 dB (36.8 mVpp in) | 38.6 dB (43.6 mVpp in) |
 
 The noise is integrated from f0/10 to 10 f0, wider than a receiver's channel, which sees less of it.
+The noise bench was run again at tt on the core with the power-down detector drawn (`signoff sim
+signoff/sylvect.toml noise --corner tt`, commit ccc6e07, extracted). It reads 30.9 / 30.4 / 30.1
+nV/rtHz at f0 and 104 / 117 / 123 uV rms integrated at codes 0 / 8 / 15, the same as the table above to
+within its rounding.
 
 ## Supply rejection
 
@@ -257,9 +261,10 @@ Min, typ and max of these rows are in the electrical characteristics above, and 
 <!-- begin power-down, written by doc/characteristics.tcl -->
 <!-- end power-down -->
 
-The current into the code pins with IREF off is below 1 pA at every corner (pins_off figures of the
-same benches). At tt the startup_wave bench (`signoff sim signoff/sylvect.toml startup_wave --corner
-tt`, 2026-12-24, commit 33018a6), extracted, shows the ramp at code 0 before the detector was added.
+The current into the code pins with IREF off is 3 pA or less at every corner (pins_off figures of the
+power-down benches of 2026-12-24, commit 333baa2, extracted). The plot is the startup_wave bench at tt
+and code 15 (`signoff sim signoff/sylvect.toml startup_wave --corner tt`, commit ccc6e07, extracted),
+which settles 1.1 us after the end of the ramp.
 
 ![Start-up](img/startup.png)
 
@@ -458,8 +463,10 @@ inverters. A frequency-locked loop that sets the code against a reference clock 
 
 ## Plots
 
-The committed plots were drawn by `gnuplot doc/plots/datasheet.gp` from the runs of 2026-12-24 at commit
-33018a6 named in each section.
+The committed plots were drawn by `gnuplot doc/plots/datasheet.gp`. The responses, f0 and start-up plots
+come from the responses bench at tt, the tune bench at the five corners and the startup_wave bench at tt,
+run into build/datasheet on 2026-12-24 at commit ccc6e07, with the power-down detector drawn. The THD
+plot comes from `make sweeps` of 2026-12-24 at commit 33018a6.
 
 | Plot | Made by |
 |---|---|
