@@ -7,7 +7,7 @@ Xdut vdd 0 ag iref d3 d2 d1 d0 vin iin z sylvect
 save z
 alterparam supply_start = 0
 set settle_worst = 0
-* Code 15 is the slower one, because the PMOS gate line's error shows at X as 15 units' current.
+* At code 15 an error of the PMOS gate line shows at X as 15 units' current, so both ends are run.
 foreach code 0 15
   alterparam code = $code
   reset

@@ -44,10 +44,10 @@ XPISO PGATE VSS IDAC VDD sg13_hv_pmos w=0.5u l=20u ; gate at VSS: 1.0 MOhm at sl
 XNISO NGATE VDD NDIODE VSS sg13_hv_nmos w=0.5u l=20u ; gate at VDD: 0.4 MOhm at slow_hot, the line's pole near 60 kHz
 
 * GATE-LINE SHORTS
-* Closed while IREF is absent and for a few us after it returns, so the lines settle on their diodes'
+* Closed while IREF is absent and for 12 to 17 us after it returns, so the lines settle on their diodes'
 * gm and not through the isolation channels above, which take about 6 us a time constant.
-XPSHORT PGATE HOLDB IDAC VDD sg13_hv_pmos w=1u l=0.5u
-XNSHORT NGATE HOLD NDIODE VSS sg13_hv_nmos w=1u l=0.5u
+XPSHORT PGATE HOLDB IDAC VDD sg13_hv_pmos w=1u l=0.5u ; small, so its charge moves Z by under 0.3 mV when it opens
+XNSHORT NGATE HOLD NDIODE VSS sg13_hv_nmos w=1u l=0.5u ; as XPSHORT
 
 * PIN INVERTERS
 * small hv logic, because the code is static and the gates see only switch gates

@@ -10,12 +10,12 @@ XMLEAK OFF VSS VDD VDD sg13_hv_pmos w=0.5u l=100u ; 0.29 to 0.72 uA over the cor
 * TIMER is held at VSS while IREF is absent and charges from the bias diode once it returns, so HOLD
 * stays asserted for 12 to 17 us after the bias is back and the gate lines settle on their diodes.
 XMTIME TIMER VBP VDD VDD sg13_hv_pmos w=0.5u l=8u ; about 30 nA from the 5 uA bias diode
-XMRESET TIMER OFF VSS VSS sg13_hv_nmos w=1u l=0.5u
+XMRESET TIMER OFF VSS VSS sg13_hv_nmos w=1u l=0.5u ; empties the 0.3 pF well within the 1 us that IREF takes to fall
 XCT TIMER VSS cap_cmim w=14u l=14u ; 0.3 pF, HOLD falls 12 to 17 us after IREF returns, past the end of a 10 us supply ramp
 
 * HOLD DRIVERS
 XINVTN HOLD TIMER VSS VSS sg13_hv_nmos w=0.5u l=4u ; long, since TIMER crosses the threshold slowly
-XINVTP HOLD TIMER VDD VDD sg13_hv_pmos w=0.5u l=4u
-XINVHN HOLDB HOLD VSS VSS sg13_hv_nmos w=0.5u l=2u
+XINVTP HOLD TIMER VDD VDD sg13_hv_pmos w=0.5u l=4u ; as XINVTN
+XINVHN HOLDB HOLD VSS VSS sg13_hv_nmos w=0.5u l=2u ; as XINVHP
 XINVHP HOLDB HOLD VDD VDD sg13_hv_pmos w=0.5u l=2u ; weak, so the PMOS line switch opens slowly and injects little
 .ends
