@@ -2,7 +2,7 @@ source [file join [file dirname [info script]] .. model extract.tcl]
 
 proc f0_table {folder} {
     set table {}
-    foreach row [measure::read_table [file join $folder f0.txt] 4] {
+    foreach row [measure::read_table [file join $folder f0.txt] 3] {
         lassign $row code f0 phase
         dict set table [expr {int($code)}] [list $f0 $phase]
     }

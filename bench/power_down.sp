@@ -22,8 +22,9 @@ foreach code 0 15
   set final = $&final
 
 * IREF OFF FROM 2 TO 53 US, BACK BY 54 US
-* Off-state figures are averages over the last 5 us of the off time.
-  tran 10n 113u 0 50n
+* Off-state figures are averages over the last 5 us of the off time. A 200 ns step ceiling reads every
+* figure within 0.5 % of a 50 ns one.
+  tran 10n 113u 0 200n
   let z_error = abs(v(z) - $final)
   let pin_current = abs(v(d3src)-v(d3)) + abs(v(d2src)-v(d2)) + abs(v(d1src)-v(d1)) + abs(v(d0src)-v(d0))
   let z_from_ag = v(z) - v(ag)

@@ -21,11 +21,11 @@ foreach code 0 8 15
   meas ac f0 when slope=0
   echo "$code $&f0" >> thd_f0.txt
   let step = 1/(256*f0)
-  let stop = 20/f0
+  let stop = 12/f0
   set step = $&step
   set stop = $&stop
 
-* TONE AT F0, 20 PERIODS, THE LAST 5 ANALYSED
+* TONE AT F0, 12 PERIODS, THE LAST 5 ANALYSED
   alterparam vin_ac = 0
   alterparam tone1 = $&f0
   alterparam iin1 = 1u

@@ -96,7 +96,7 @@ append text "\n### f0 for every code\n\nBP f0 in MHz from the tune bench of the 
 append text "| Code | [join $corners { | }] |\n|---[string repeat |--- [llength $corners]]|\n"
 set table {}
 foreach corner $corners {
-    foreach row [measure::read_table [file join $folder spec tune $corner f0.txt] 4] {
+    foreach row [measure::read_table [file join $folder spec tune $corner f0.txt] 3] {
         dict set table [expr {int([lindex $row 0])}] $corner [format %.4f [expr {[lindex $row 1] / 1e6}]]
     }
 }

@@ -366,6 +366,26 @@ Benches and tools
   lp_select_db by about 0.01 dB, and 20 points a period of the 10 f0 tone read lp_select_db 0.9 dB high,
   so neither was taken. The step itself reads the 10 f0 amplitudes 2 to 3 % low against 80 points a
   period, which leaves lp_select_db about 0.2 to 0.3 dB high, far from its 30 dB limit.
+- **CI took 33 minutes with the power-down benches.** The clean-clone run of commit 48e492f took 1982 s:
+  1122 s for the rows, 543 s for the four circuit faults and about 290 s for the core's configuration.
+  Summed over the corners, the model bench ran 1747 s, the THD benches 1170 and 988 s, tune 944 s,
+  filter 868 s, startup 826 s and power_down 617 s, on 8 cores that every phase kept busy. Causes: the
+  startup bench now runs two codes at a 20 ns step ceiling, the power-down bench adds two 113 us
+  transients a corner, and the DAC fault now runs the model bench as well. Fixes, each checked against
+  that run at the five corners:
+
+  - startup at a 100 ns step ceiling: settling times 0.01 to 0.03 us shorter (1.0781 against 1.1035 us
+    at tt, code 15), from the linear interpolation of the crossing on the coarser steps
+  - power_down at a 200 ns step ceiling: every figure within 0.5 %, wake-up within 0.013 us
+  - thd_bp and thd_lp at 12 periods in place of 20, the last 5 read as before: THD moved by 0.0005
+    points at most
+  - tune: the operating point is solved at codes 0 and 15 only, where its figures are printed, because
+    each op costs about as much as the AC sweep, and the sweep runs from 295 kHz to 10 MHz in place of
+    100 kHz to 30 MHz. The Z offsets and the AG current are unchanged. f0 moved by 175 ppm at most, in
+    either direction, because the 100-a-decade grid no longer falls on the same frequencies, which is the
+    resolution of the peak search itself (1.58239 against 1.58260 MHz at code 15, slow_hot; 1.41875
+    against 1.41872 MHz at code 0, fast_cold).
+
 - **make datasheet stopped at the power bench.** Run at all five corners, the power bench reported the
   power row, which the specification sets at tt alone, as missed at fast_hot (534 uW), ``signoff sim``
   exited non-zero, and xargs stopped the remaining benches and the plots. Fix: the target runs power at

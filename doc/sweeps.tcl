@@ -69,7 +69,7 @@ set text "THD sweeps\n==========\n\n"
 append text "These tables come from ``make sweeps`` ([string trim [measure::read_text [file join $results run.txt]]]),\n"
 append text "which runs the sweeps bench (bench/sweeps.tcl) at each corner. The bench fits the Verilog-A VCII to\n"
 append text "the extracted core at that corner and runs the row decks thd_bp and thd_lp on the model at each\n"
-append text "input level. Each THD is taken over the last five of 20 periods at the code's f0. This file is\n"
+append text "input level. Each THD is taken over the last five of 12 periods at the code's f0. This file is\n"
 append text "written by doc/sweeps.tcl.\n\n"
 if {[llength $missing]} {
     append text "No results were read for [join $missing {, }]: the sweeps bench failed there.\n\n"

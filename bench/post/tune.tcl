@@ -1,13 +1,16 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 measure::main {
-    set rows [measure::read_table [measure::run_file f0.txt] 4]
+    set rows [measure::read_table [measure::run_file f0.txt] 3]
     foreach row [lsort -real -index 0 $rows] {
-        lassign $row code f0 phase offset
+        lassign $row code f0 phase
         set code [expr {int($code)}]
         measure::figure f0_code${code}_mhz [expr {$f0 / 1e6}]
         set phases($code) $phase
-        set offsets($code) $offset
+    }
+    foreach row [measure::read_table [measure::run_file offset.txt] 2] {
+        lassign $row code offset
+        set offsets([expr {int($code)}]) $offset
     }
 
     set figures [measure::tuning [lmap row $rows {lrange $row 0 1}]]
