@@ -231,14 +231,17 @@ the run that shows it.
        leak and, while IREF is absent, closes a switch from the first-stage node to Z, so the follower
        sits at Vgs = 0 and Z is released to AG through its load. It costs the leak, 0.3 to 0.7 uA.
      - power_down bench at every corner, codes 0 and 15: rows powerdown_vdd, powerdown_ag, powerdown_z
-       and wakeup; planted fault dropped_detector_leak
+       and wakeup. In the CI run of 2026-12-24 (commit ee29408) VDD draws 0.14 uA at most with IREF
+       off, AG 0.053 uA, and Z sits within 0.35 mV of AG. The planted fault missing_detector_leak (the
+       detector without its leak) fails wakeup there, 22.8 to 53.2 us
    * - 22
      - Pulling the follower's gate to VDD in power-down, as first planned, turns the input transistor on
        that node on backwards through the floating tail, and the mirror then sinks tens of uA from it.
      - serious
      - The detector ties the first-stage node to Z instead, which leaves every device of the buffer at
        Vgs = 0 with no junction forward biased.
-     - power_down bench, row powerdown_vdd at every corner, fast_hot and fast_cold included
+     - power_down bench, row powerdown_vdd at every corner, fast_hot and fast_cold included: 0.14 uA
+       at most in the CI run of 2026-12-24 (commit ee29408)
    * - 23
      - Wake-up and start-up at code 15 wait on the gate-line isolation. The PMOS unit gate line drifts
        with IREF off, or lags the supply ramp, and returns through its isolation channel (about 6 us);
@@ -249,13 +252,16 @@ the run that shows it.
        it returns (HOLD), longer than a 10 us supply ramp, so the lines settle on their diodes. The
        channels stay in place in operation, so f0 is unchanged. The startup bench runs codes 0 and 15.
      - startup bench (row startup, worse of codes 0 and 15) and power_down bench (row wakeup) at every
-       corner
+       corner: in the CI run of 2026-12-24 (commit ee29408) start-up reads 1.31 us and wake-up 3.46 us
+       at most, both at slow_hot
    * - 24
      - A documented make target fails on a fresh clone: ``make tune`` needs the GDS that ``make layout``
        writes.
      - moderate
      - Every target that simulates or reads a built file builds it first.
-     - each target of the README tried on a fresh clone
+     - each target of the README tried on a fresh clone with the present Makefile: layout, tune,
+       rules, model and layout-png run to the end; crossings, datasheet, mismatch200 and sensitivity
+       were stopped once past their build step; sweeps ran to the end
    * - 25
      - No run shows a circuit fault moving a figure of the model. The DAC fault fails the transistor row
        tuning_step, but nothing reads the model fitted to the faulty core.
@@ -263,12 +269,14 @@ the run that shows it.
      - The model bench prints the model's own largest step and its reversals, held by the rows
        model_tuning_step and model_tuning_monotonic at tt.
      - model bench; fault extra_y_msb_unit_model (the same patch as extra_y_msb_unit) fails
-       model_tuning_step
+       model_tuning_step, 5.71 % at tt in the CI run of 2026-12-24 (commit ee29408)
    * - 26
      - CI leaves little room for the macro. The filter bench spends about 330 s of CPU a corner.
      - moderate
-     - The filter bench is shortened, with its figures checked before and after (design notes).
-     - CI time of a clean-clone run in the README
+     - The filter bench is shortened, with its figures checked before and after, and the startup,
+       power-down, THD and tune benches are cheapened with their figures checked against the run
+       before (design notes).
+     - CI time of a clean-clone run in the README: 1401 s (commit ee29408)
    * - 27
      - A wire resistance shared by M1's source and the C2 and R2 return moves f0 unseen, since extraction
        is capacitance only.

@@ -60,7 +60,7 @@ the model.
 
 ## Results
 
-Every figure below is from the run of `bash .ci/run` on a clean clone on 2026-12-24 (commit 8496d50), in
+Every figure below is from the run of `bash .ci/run` on a clean clone on 2026-12-24 (commit ee29408), in
 which `signoff run signoff/sylvect.toml` simulated the whole filter with the drawn core extracted by
 `signoff extract` (transistors with their layout junctions and wiring capacitance) and the kit's C1, C2,
 R2 and RAG. Each row is held at every corner unless its limit names one; the worst corner is given.
@@ -68,45 +68,58 @@ R2 and RAG. Each row is held at every corner unless its limit names one; the wor
 | Row | Limit | Worst | View | Corner | Bench |
 |---|---|---|---|---|---|
 | BP f0, code 0 | at most 1.45 MHz | 1.4187 MHz | extracted | fast_cold | tune |
-| BP f0, code 15 | at least 1.55 MHz | 1.5826 MHz | extracted | slow_hot | tune |
-| Largest step between adjacent codes | at most 5 % | 4.30 % | extracted | fast_cold | tune |
+| BP f0, code 15 | at least 1.55 MHz | 1.5824 MHz | extracted | slow_hot | tune |
+| Largest step between adjacent codes | at most 5 % | 4.29 % | extracted | tt | tune |
 | Codes whose f0 does not rise | 0 | 0 | extracted | every corner | tune |
 | Span, f0 at code 15 over code 0 (stretch) | at least 1.40 at tt | 1.541 | extracted | tt | tune |
-| sigma(f0)/f0 at code 8, 30 samples | at most 2 % at tt | 0.23 % | extracted | tt | match |
-| Z offset at code 15, mean and 3 sigma, 30 samples | within 20 mV at tt | -2.8 to 7.6 mV | extracted | tt | offset |
+| sigma(f0)/f0 at code 8, 30 samples | at most 2 % at tt | 0.15 % | extracted | tt | match |
+| Z offset at code 15, mean and 3 sigma, 30 samples | within 20 mV at tt | -2.3 to 7.2 mV | extracted | tt | offset |
 | Z buffer phase margin | at least 50 deg | 60.5 deg | extracted | fast_cold | loop |
-| Start-up, settling to 1 mV after the supply ramp | at most 50 us | 11.8 us | extracted | slow_cold | startup |
+| Start-up, settling to 1 mV after the supply ramp, worse of codes 0 and 15 | at most 50 us | 1.31 us | extracted | slow_hot | startup |
 | BP THD at f0, 20 mVpp, worst of codes 0, 8, 15 | at most 3 % | 2.41 % | extracted | fast_cold | thd_bp |
 | LP THD at f0, 2 uApp (stretch) | at most 2 % | 1.54 % | extracted | fast_cold | thd_lp |
-| Power at code 15 | at most 500 uW at tt | 409 uW | extracted | tt | power |
+| Power at code 15 | at most 500 uW at tt | 411 uW | extracted | tt | power |
 | BP selectivity, code 8 | at least 6 dB | 10.2 dB | extracted | slow_hot | filter |
 | LP selectivity, code 8 | at least 30 dB at tt | 47.3 dB | extracted | tt | filter |
-| Model f0 against transistors, 16 codes | within 3 % | 1.85 % | model against extracted | slow_cold | model |
-| BP f0, code 0, mean plus 3 sigma of 30 samples (own row) | at most 1.45 MHz at fast_cold | 1.4302 MHz | extracted | fast_cold | cover_code0 |
-| BP f0, code 15, mean minus 3 sigma of 30 samples (own row) | at least 1.55 MHz at slow_hot | 1.5714 MHz | extracted | slow_hot | cover_code15 |
+| Model f0 against transistors, 16 codes | within 3 % | 1.86 % | model against extracted | slow_cold | model |
+| Model's own largest step (own row) | at most 5 % at tt | 4.24 % | model | tt | model |
+| Model's codes whose f0 does not rise (own row) | 0 at tt | 0 | model | tt | model |
+| BP f0, code 0, mean plus 3 sigma of 30 samples (own row) | at most 1.45 MHz at fast_cold | 1.4268 MHz | extracted | fast_cold | cover_code0 |
+| BP f0, code 15, mean minus 3 sigma of 30 samples (own row) | at least 1.55 MHz at slow_hot | 1.5746 MHz | extracted | slow_hot | cover_code15 |
+| VDD current with IREF off, worse of codes 0 and 15 (own row) | at most 1 uA | 0.140 uA | extracted | fast_hot | power_down |
+| AG current with IREF off (own row) | at most 1 uA | 0.053 uA | extracted | fast_hot | power_down |
+| Z less AG with IREF off (own row) | within 50 mV | 0.35 mV | extracted | slow_hot | power_down |
+| Wake-up, settling to 1 mV after IREF returns (own row) | at most 20 us | 3.46 us | extracted | slow_hot | power_down |
 
-`signoff run signoff/sylvect.toml` ends SIGNOFF PASS, with the two planted circuit faults caught (faults
-check). In the same run `signoff run signoff/sylvect_core.toml` ends SIGNOFF PASS: zero DRC errors in
-the kit's deck, an LVS match, f0 at code 15 of 1.5826 MHz at slow_hot (least of the five corners) on the
-extracted core, and the planted layout fault caught. Both runs write their tables to
-build/signoff/NAME/spec/table.md. signoff/pending is empty. The datasheet gives every row with its
-minimum, typical and maximum, and f0 for every code at every corner, from the same run.
+`signoff run signoff/sylvect.toml` ends SIGNOFF PASS, with the four planted circuit faults caught
+(faults check): an extra unit in the Y sink's MSB group (fails tuning_step, and model_tuning_step as a
+second entry), a short compensation capacitor (fails phase_margin) and the power-down detector drawn
+without its leak (fails wakeup). In the same run `signoff run signoff/sylvect_core.toml` ends SIGNOFF
+PASS: zero DRC errors in the kit's deck, an LVS match, f0 at code 15 of 1.5824 MHz at slow_hot (least
+of the five corners) on the extracted core, and the planted layout fault caught. Both runs write their
+tables to build/signoff/NAME/spec/table.md. signoff/pending holds only the whole-filter macro, which is
+not built yet. The datasheet gives every row with its minimum, typical and maximum, f0 for every code at
+every corner, and the power-down figures at every corner, from the same run.
+
+The 30-sample rows are new draws against the run of commit 8496d50, because the extracted netlist's
+devices and their order changed with the power-down detector. sigma(f0)/f0 at tt read 0.23 % there and
+reads 0.15 % here, and the two coverage rows moved by the same kind of amount.
 
 f0 at the five corners on the extracted core, in MHz:
 
 | Corner | Process, supply, temperature, passives | Code 0 | Code 15 | Largest step | Phase margin |
 |---|---|---|---|---|---|
-| tt | tt, 3.3 V, 27 C, typical | 1.2012 | 1.8510 | 4.28 % | 63.3 deg |
-| slow_cold | ss, 3.0 V, -40 C, wcs | 1.0452 | 1.6018 | 4.27 % | 65.0 deg |
-| fast_hot | ff, 3.6 V, 85 C, bcs | 1.3997 | 2.1661 | 4.27 % | 61.1 deg |
-| slow_hot | ss, 3.0 V, 85 C, wcs | 1.0328 | 1.5826 | 4.26 % | 65.3 deg |
-| fast_cold | ff, 3.6 V, -40 C, bcs | 1.4187 | 2.2006 | 4.30 % | 60.5 deg |
+| tt | tt, 3.3 V, 27 C, typical | 1.2011 | 1.8510 | 4.29 % | 63.3 deg |
+| slow_cold | ss, 3.0 V, -40 C, wcs | 1.0451 | 1.6020 | 4.28 % | 65.0 deg |
+| fast_hot | ff, 3.6 V, 85 C, bcs | 1.3998 | 2.1662 | 4.28 % | 61.1 deg |
+| slow_hot | ss, 3.0 V, 85 C, wcs | 1.0330 | 1.5824 | 4.26 % | 65.3 deg |
+| fast_cold | ff, 3.6 V, -40 C, bcs | 1.4187 | 2.2007 | 4.28 % | 60.5 deg |
 
 The coverage budget at each end is the margin at its worst corner less three sigma of mismatch there:
-19.8 kHz (1.36 %) at code 0, fast_cold, and 21.4 kHz (1.38 %) at code 15, slow_hot. The design notes
+23.2 kHz (1.60 %) at code 0, fast_cold, and 24.6 kHz (1.59 %) at code 15, slow_hot. The design notes
 give each term and its run. The crossings of the specification's ranges that the five corners leave out
-are in doc/crossings.rst (run of 2026-12-24, 07:22 UTC, on this circuit); none of them reaches either
-end.
+are in doc/crossings.rst (run of 2026-12-24, 07:22 UTC, on the circuit before the power-down detector,
+which moves f0 at the coverage corners by 0.003 % or less); none of them reaches either end.
 
 ### Schematic, before the core was drawn
 
@@ -132,7 +145,7 @@ coverage corners, which raised the power to 409 uW (design notes, coverage under
 
 ![sylvect_core](doc/layout.png)
 
-The core (67,300 um2) is drawn by layout/sylvect_core.py, a KLayout script in Python, because KLayout
+The core (70,337 um2) is drawn by layout/sylvect_core.py, a KLayout script in Python, because KLayout
 has no Tcl binding. It places the kit's nmosHV, pmosHV and cmim PCells in rows and draws every wire. Each
 row has Metal2 tracks, one a net, and every net that spans rows has one Metal3 trunk in the bus on the
 left. From the bottom up:
@@ -161,16 +174,18 @@ of the CI run above:
 | Net | Estimate in the schematic | Extracted |
 |---|---|---|
 | Y | 50 fF | 464 fF |
-| X | 40 fF | 571 fF |
+| X | 40 fF | 572 fF |
 | N2 | 30 fF | 173 fF |
-| Z | 40 fF | 105 fF |
+| Z | 40 fF | 106 fF |
 
 The group nodes join Y and N2 when their switches are on, which adds up to 424 fF (Y_G0 to Y_G3) and
-401 fF (N2_G0 to N2_G3) at code 15. Z couples 3.7 fF to D0, the nearest code pin.
+401 fF (N2_G0 to N2_G3) at code 15. Z couples 3.85 fF to D0, the nearest code pin. The power-down
+detector left Y and N2 as they were and added 0.1 fF at X and 0.8 fF at Z, most of it along a Z track
+2.2 um longer because the PMOS gate-line short widens the PMOS bias row.
 
 `make rules` measures two of the kit's rules on the built GDS with our own script (layout/rules.py). In
-the CI run above it reads 8.9 um as the farthest any part of an N+ area outside a well lies from a substrate tie
-(LU.b, at most 20 um), and finds no line wide enough to bring in the wide-metal spacing rules.
+the CI run above it reads 11.6 um as the farthest any part of an N+ area outside a well lies from a
+substrate tie (LU.b, at most 20 um), and finds no line wide enough to bring in the wide-metal spacing rules.
 
 ## Origin of the technique
 
@@ -241,10 +256,11 @@ which no configuration runs yet.
 
 ## CI time
 
-A whole `bash .ci/run` on a clean clone, with an empty HOME, took 1209 s (20 minutes) on this 8-core
-machine (2026-12-24, commit 1001225), against the 30 minutes that CI aims at. Of that, `signoff run
-signoff/sylvect.toml` spent 822 s on its rows at five corners, four 30-sample rows and the model bench
-on the extracted core, and 212 s on the two circuit faults, and `signoff run signoff/sylvect_core.toml`
-about 2.5 minutes on DRC, LVS, extraction, f0 at code 15 at five corners and the layout fault. That run
-ended SIGNOFF PASS on both configurations with the same figures as the run of commit 8496d50 that the
-results above quote, which took 1570 s.
+A whole `bash .ci/run` on a clean clone, with an empty HOME, took 1401 s (23 minutes) on this 8-core
+machine (2026-12-24, commit ee29408), against the 25 minutes that leave room for the whole-filter macro.
+Of that, `signoff run signoff/sylvect.toml` spent 835 s on its rows at five corners, four 30-sample rows
+and the model bench on the extracted core, and 320 s on the four circuit faults, and `signoff run
+signoff/sylvect_core.toml` about 3.7 minutes on DRC, LVS, extraction, f0 at code 15 at five corners and
+the layout fault. That run ended SIGNOFF PASS on both configurations, and the results above are its
+figures. The run of the commit before it (48e492f), with the same circuit and longer benches, took
+1982 s; the design notes give the changes and what each did to the figures.

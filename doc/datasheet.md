@@ -11,6 +11,9 @@ devices, with the analog ground AG and a PTAT reference current IREF from outsid
 
 Every figure below names the run that made it and the view that was simulated: extracted (the drawn core
 extracted with its wiring capacitance, with the kit's C1, C2, R2 and RAG), schematic, or model.
+Runs at commit 33018a6 and 8496d50 were made before the power-down detector was added to the core. The
+detector moves f0 at the coverage corners by 0.003 % or less and leaves the noise at tt as it was
+(Noise and dynamic range), and the characteristics, power and power-down tables come from runs with it.
 
 ## Function
 
@@ -94,29 +97,35 @@ should sink 25 uA.
 ## Electrical characteristics
 
 <!-- begin characteristics, written by doc/characteristics.tcl -->
-Written by doc/characteristics.tcl from the CI run of 2026-12-24 (bash .ci/run on a clean clone of commit 8496d50). Min and max are over the corners and samples of
+Written by doc/characteristics.tcl from the CI run of 2026-12-24 (bash .ci/run on a clean clone of commit ee29408). Min and max are over the corners and samples of
 each row, typ is the tt figure (none for a row of mismatch samples), and the view is the netlist that
 was simulated.
 
 | Row | Limit | Min | Typ | Max | Unit | Worst at | View | Status |
 |---|---|---|---|---|---|---|---|---|
-| BP f0 at code 0 | at most 1.45 | 1.0328 | 1.2012 | 1.4187 | MHz | fast_cold | extracted | met |
-| BP f0 at code 15 | at least 1.55 | 1.5826 | 1.851 | 2.2006 | MHz | slow_hot | extracted | met |
-| largest f0 step between adjacent codes, as a share of the lower code's f0 | at most 5 | 4.264 | 4.2814 | 4.299 | % | fast_cold | extracted | met |
+| BP f0 at code 0 | at most 1.45 | 1.033 | 1.2011 | 1.4187 | MHz | fast_cold | extracted | met |
+| BP f0 at code 15 | at least 1.55 | 1.5824 | 1.851 | 2.2007 | MHz | slow_hot | extracted | met |
+| largest f0 step between adjacent codes, as a share of the lower code's f0 | at most 5 | 4.2606 | 4.2895 | 4.2895 | % | tt | extracted | met |
 | adjacent-code pairs whose f0 does not rise | at most 0 | 0 | 0 | 0 |  | tt | extracted | met |
-| f0 at code 15 over f0 at code 0 | at least 1.4 | 1.541 | 1.541 | 1.541 |  | tt | extracted | met (stretch) |
-| sigma(f0)/f0 at code 8, mismatch run at typical | at most 0.02 | 0.0023052 |  | 0.0023052 |  | tt, sigma/mean of 30 samples | extracted | met |
-| untrimmed Z DC offset from AG, mean plus and minus 3 sigma, at code 15 | at least -20, at most 20 | -2.7728 |  | 7.6195 | mV | tt, 3sigma of 30 samples | extracted | met |
-| Z buffer loop phase margin with the Z load | at least 50 | 60.507 | 63.268 | 65.323 | deg | fast_cold | extracted | met |
-| time from the end of a 10 us supply ramp until Z stays within 1 mV of its final value | at most 50 | 5.287 | 7.9912 | 11.76 | us | slow_cold | extracted | met |
-| BP THD at f0 with 20 mVpp input, worst of codes 0, 8 and 15 | at most 3 | 1.3091 | 1.703 | 2.4052 | % | fast_cold | extracted | met |
-| LP THD at f0 with 2 uApp input, worst of codes 0, 8 and 15 | at most 2 | 0.94623 | 1.1639 | 1.5442 | % | fast_cold | extracted | met (stretch) |
-| power drawn from the supply, AG and reference sources at code 15 | at most 500 | 409.07 | 409.07 | 409.07 | uW | tt | extracted | met |
-| whole filter in a transient, code 8: BP output at f0 over the larger of those at f0/10 and 10 f0 | at least 6 | 10.231 | 10.505 | 10.779 | dB | slow_hot | extracted | met |
-| whole filter in a transient, code 8: LP output at f0/10 over that at 10 f0 | at least 30 | 47.338 | 47.338 | 47.338 | dB | tt | extracted | met |
-| largest difference between the Verilog-A model's BP f0 and the transistor f0 over the 16 codes | at most 3 | 1.2714 | 1.6129 | 1.8463 | % | slow_cold | model against extracted | met |
-| BP f0 at code 0, mean plus 3 sigma of 30 mismatch samples at fast_cold | at most 1.45 | 1.4054 |  | 1.4302 | MHz | fast_cold, 3sigma of 30 samples | extracted | met |
-| BP f0 at code 15, mean minus 3 sigma of 30 mismatch samples at slow_hot | at least 1.55 | 1.5714 |  | 1.5917 | MHz | slow_hot, 3sigma of 30 samples | extracted | met |
+| f0 at code 15 over f0 at code 0 | at least 1.4 | 1.5411 | 1.5411 | 1.5411 |  | tt | extracted | met (stretch) |
+| sigma(f0)/f0 at code 8, mismatch run at typical | at most 0.02 | 0.0015484 |  | 0.0015484 |  | tt, sigma/mean of 30 samples | extracted | met |
+| untrimmed Z DC offset from AG, mean plus and minus 3 sigma, at code 15 | at least -20, at most 20 | -2.2638 |  | 7.1718 | mV | tt, 3sigma of 30 samples | extracted | met |
+| Z buffer loop phase margin with the Z load | at least 50 | 60.517 | 63.277 | 65.331 | deg | fast_cold | extracted | met |
+| time from the end of a 10 us supply ramp until Z stays within 1 mV of its final value | at most 50 | 0.88638 | 1.0781 | 1.3124 | us | slow_hot | extracted | met |
+| BP THD at f0 with 20 mVpp input, worst of codes 0, 8 and 15 | at most 3 | 1.3091 | 1.7031 | 2.4052 | % | fast_cold | extracted | met |
+| LP THD at f0 with 2 uApp input, worst of codes 0, 8 and 15 | at most 2 | 0.94622 | 1.1639 | 1.5442 | % | fast_cold | extracted | met (stretch) |
+| power drawn from the supply, AG and reference sources at code 15 | at most 500 | 410.58 | 410.58 | 410.58 | uW | tt | extracted | met |
+| whole filter in a transient, code 8: BP output at f0 over the larger of those at f0/10 and 10 f0 | at least 6 | 10.227 | 10.501 | 10.775 | dB | slow_hot | extracted | met |
+| whole filter in a transient, code 8: LP output at f0/10 over that at 10 f0 | at least 30 | 47.348 | 47.348 | 47.348 | dB | tt | extracted | met |
+| largest difference between the Verilog-A model's BP f0 and the transistor f0 over the 16 codes | at most 3 | 1.2714 | 1.5987 | 1.8562 | % | slow_cold | model against extracted | met |
+| largest step of the Verilog-A model's f0 between adjacent codes, as a share of the lower code's f0 | at most 5 | 4.2357 | 4.2357 | 4.2357 | % | tt | extracted | met |
+| adjacent-code pairs whose model f0 does not rise | at most 0 | 0 | 0 | 0 |  | tt | extracted | met |
+| BP f0 at code 0, mean plus 3 sigma of 30 mismatch samples at fast_cold | at most 1.45 | 1.4084 |  | 1.4268 | MHz | fast_cold, 3sigma of 30 samples | extracted | met |
+| BP f0 at code 15, mean minus 3 sigma of 30 mismatch samples at slow_hot | at least 1.55 | 1.5746 |  | 1.5879 | MHz | slow_hot, 3sigma of 30 samples | extracted | met |
+| VDD current with IREF off, averaged over the last 5 us of a 50 us off time | at most 1 | 0.078478 | 0.1078 | 0.14009 | uA | fast_hot | extracted | met |
+| magnitude of the AG source current with IREF off, averaged as powerdown_vdd | at most 1 | 0.028983 | 0.042042 | 0.053264 | uA | fast_hot | extracted | met |
+| magnitude of Z less AG with IREF off and Z loaded by 2 pF and 20 kOhm to AG | at most 50 | 0.21405 | 0.2881 | 0.3524 | mV | slow_hot | extracted | met |
+| time from the start of IREF's return until Z stays within 1 mV of its operating level | at most 20 | 2.9406 | 3.1464 | 3.46 | us | slow_hot | extracted | met |
 
 ### f0 for every code
 
@@ -124,22 +133,22 @@ BP f0 in MHz from the tune bench of the same run, extracted.
 
 | Code | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| 0 | 1.2012 | 1.0452 | 1.3997 | 1.0328 | 1.4187 |
-| 1 | 1.2527 | 1.0898 | 1.4595 | 1.0769 | 1.4797 |
-| 2 | 1.3013 | 1.1318 | 1.5167 | 1.1187 | 1.5377 |
-| 3 | 1.3503 | 1.1742 | 1.5741 | 1.1603 | 1.5958 |
-| 4 | 1.3948 | 1.2126 | 1.6262 | 1.1986 | 1.6491 |
-| 5 | 1.4366 | 1.2490 | 1.6742 | 1.2343 | 1.6981 |
-| 6 | 1.4849 | 1.2900 | 1.7322 | 1.2749 | 1.7567 |
-| 7 | 1.5271 | 1.3263 | 1.7818 | 1.3110 | 1.8075 |
-| 8 | 1.5738 | 1.3659 | 1.8372 | 1.3498 | 1.8642 |
-| 9 | 1.6114 | 1.3986 | 1.8803 | 1.3822 | 1.9083 |
-| 10 | 1.6441 | 1.4269 | 1.9183 | 1.4103 | 1.9471 |
-| 11 | 1.6844 | 1.4616 | 1.9655 | 1.4445 | 1.9953 |
-| 12 | 1.7341 | 1.5025 | 2.0277 | 1.4846 | 2.0584 |
-| 13 | 1.7670 | 1.5312 | 2.0648 | 1.5131 | 2.0968 |
-| 14 | 1.8108 | 1.5676 | 2.1186 | 1.5488 | 2.1517 |
-| 15 | 1.8510 | 1.6018 | 2.1661 | 1.5826 | 2.2006 |
+| 0 | 1.2011 | 1.0451 | 1.3998 | 1.0330 | 1.4187 |
+| 1 | 1.2526 | 1.0898 | 1.4597 | 1.0770 | 1.4795 |
+| 2 | 1.3015 | 1.1320 | 1.5166 | 1.1187 | 1.5377 |
+| 3 | 1.3502 | 1.1740 | 1.5741 | 1.1605 | 1.5960 |
+| 4 | 1.3950 | 1.2128 | 1.6262 | 1.1985 | 1.6491 |
+| 5 | 1.4366 | 1.2490 | 1.6745 | 1.2343 | 1.6979 |
+| 6 | 1.4849 | 1.2899 | 1.7321 | 1.2750 | 1.7569 |
+| 7 | 1.5273 | 1.3265 | 1.7817 | 1.3109 | 1.8075 |
+| 8 | 1.5738 | 1.3660 | 1.8375 | 1.3497 | 1.8641 |
+| 9 | 1.6114 | 1.3987 | 1.8806 | 1.3820 | 1.9081 |
+| 10 | 1.6442 | 1.4271 | 1.9186 | 1.4101 | 1.9469 |
+| 11 | 1.6845 | 1.4617 | 1.9658 | 1.4443 | 1.9950 |
+| 12 | 1.7340 | 1.5025 | 2.0278 | 1.4846 | 2.0587 |
+| 13 | 1.7670 | 1.5313 | 2.0651 | 1.5128 | 2.0968 |
+| 14 | 1.8107 | 1.5677 | 2.1187 | 1.5486 | 2.1519 |
+| 15 | 1.8510 | 1.6020 | 2.1662 | 1.5824 | 2.2007 |
 
 <!-- end characteristics -->
 
@@ -217,19 +226,20 @@ about 20 dB.
 
 Power is that drawn from the supply, which also feeds the reference source, plus any power the AG source
 delivers (none here: AG sinks the core's current). Power bench (bench/power.sp), `signoff sim
-signoff/sylvect.toml power --corner tt,slow_cold,fast_hot,slow_hot,fast_cold` at commit 33018a6,
+signoff/sylvect.toml power --corner tt,slow_cold,fast_hot,slow_hot,fast_cold` at commit ee29408,
 extracted, in uW:
 
 | Corner | Code 0 | Code 15 |
 |---|---|---|
-| tt | 337 | 409 |
-| slow_cold | 237 | 288 |
-| fast_hot | 440 | 534 |
-| slow_hot | 364 | 442 |
-| fast_cold | 287 | 349 |
+| tt | 338 | 411 |
+| slow_cold | 238 | 290 |
+| fast_hot | 441 | 536 |
+| slow_hot | 365 | 443 |
+| fast_cold | 289 | 351 |
 
 The specification's limit of 500 uW applies at tt. The supply current scales with VDD and with the PTAT
-reference, so fast_hot (3.6 V, 85 C) draws the most.
+reference, so fast_hot (3.6 V, 85 C) draws the most. The power-down detector's leak adds about 1.5 uW at
+tt (409 uW at code 15 before it, commit 33018a6).
 
 ## Start-up and power-down
 
@@ -259,10 +269,20 @@ each the worse of codes 0 and 15, and the specification's start-up row (at most 
 Min, typ and max of these rows are in the electrical characteristics above, and every corner below.
 
 <!-- begin power-down, written by doc/characteristics.tcl -->
+Written by doc/characteristics.tcl from the CI run of 2026-12-24 (bash .ci/run on a clean clone of commit ee29408), extracted. Each cell gives code 0 / code 15.
+
+| Corner | VDD current off (uA) | AG current off (uA) | Z - AG off (mV) | Wake-up to 1 mV (us) | HOLD falls (us) | Start-up to 1 mV (us) |
+|---|---|---|---|---|---|---|
+| tt | 0.075 / 0.108 | 0.027 / 0.042 | +0.29 / +0.29 | 2.82 / 3.15 | 13.8 / 13.8 | 1.05 / 1.08 |
+| slow_cold | 0.055 / 0.078 | 0.018 / 0.029 | +0.21 / +0.21 | 2.93 / 3.39 | 16.5 / 16.5 | 1.28 / 1.29 |
+| fast_hot | 0.097 / 0.140 | 0.033 / 0.053 | +0.31 / +0.31 | 2.74 / 2.98 | 12.0 / 12.0 | 0.86 / 0.90 |
+| slow_hot | 0.093 / 0.134 | 0.032 / 0.051 | +0.35 / +0.35 | 3.06 / 3.46 | 12.3 / 12.3 | 1.30 / 1.31 |
+| fast_cold | 0.057 / 0.082 | 0.021 / 0.033 | +0.22 / +0.22 | 2.65 / 2.94 | 15.9 / 15.9 | 0.84 / 0.89 |
+
 <!-- end power-down -->
 
 The current into the code pins with IREF off is 3 pA or less at every corner (pins_off figures of the
-power-down benches of 2026-12-24, commit 333baa2, extracted). The plot is the startup_wave bench at tt
+power-down bench in the same CI run). The plot is the startup_wave bench at tt
 and code 15 (`signoff sim signoff/sylvect.toml startup_wave --corner tt`, commit ccc6e07, extracted),
 which settles 1.1 us after the end of the ramp.
 
@@ -323,99 +343,105 @@ the model and on the transistors in the same filter. A deck that loads the OSDI 
 control section) and includes vcii.spice in place of the extracted core simulates the filter on the
 model.
 
-In the CI run of 2026-12-24 (bash .ci/run on a clean clone of commit 8496d50), the specification's model
-row (model_f0, the largest |model - transistor| / transistor f0 over the 16 codes, at most 3 %) reads 1.61 % at tt and 1.27 to 1.85 % over the five corners, largest at slow_cold,
-and the worst code is 12 at every corner. The model's BP phase at f0 lags the transistors' by 2.0 to 2.5
-degrees at codes 0 and 15. The rows bp_phase_code* and f0_error_pct of the table below are those
-figures.
+In the CI run of 2026-12-24 (bash .ci/run on a clean clone of commit ee29408), the specification's model
+row (model_f0, the largest |model - transistor| / transistor f0 over the 16 codes, at most 3 %) reads
+1.60 % at tt and 1.27 to 1.86 % over the five corners, largest at slow_cold, and the worst code is 12 at
+every corner. The model's BP phase at f0 lags the transistors' by 2.0 to 2.5 degrees at codes 0 and 15.
+The model's own tuning is held at tt as well: its largest step between adjacent codes reads 4.24 %
+(model_tuning_step, at most 5 %) and its f0 rises at every code (model_tuning_monotonic). With one unit
+too many in the Y sink's MSB group, the model fitted to that core reads a step of 5.71 % at tt in the
+same run's fault check, so a fault of the DAC shows in the model. The rows bp_phase_code*, f0_error_pct, model_step_max_pct and
+model_reversals of the table below are those figures.
 
 The parameters at each corner:
 
 <!-- begin model parameters, written by doc/characteristics.tcl -->
-Written by doc/characteristics.tcl from the CI run of 2026-12-24 (bash .ci/run on a clean clone of commit 8496d50), fitted by its model bench (bench/model.tcl) at each
+Written by doc/characteristics.tcl from the CI run of 2026-12-24 (bash .ci/run on a clean clone of commit ee29408), fitted by its model bench (bench/model.tcl) at each
 corner.
 
 | Parameter | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|
 | ry_code0_kohm | 3.3094 | 3.3277 | 3.2931 | 3.3323 | 3.2781 |
-| fy_code0_mhz | 17.636 | 17.289 | 17.841 | 17.496 | 17.54 |
-| cy_code0_pf | 2.5079 | 2.5502 | 2.4818 | 2.5385 | 2.5077 |
-| ib_code0_ua | 8.3339 | 6.4871 | 9.9736 | 9.9097 | 6.5297 |
+| fy_code0_mhz | 17.636 | 17.289 | 17.841 | 17.497 | 17.541 |
+| cy_code0_pf | 2.5079 | 2.5501 | 2.4817 | 2.5384 | 2.5077 |
+| ib_code0_ua | 8.3338 | 6.4871 | 9.9737 | 9.9097 | 6.5297 |
 | ry_code1_kohm | 3.044 | 3.0617 | 3.029 | 3.0655 | 3.0153 |
-| fy_code1_mhz | 18.119 | 17.753 | 18.339 | 17.965 | 18.03 |
-| cy_code1_pf | 2.6335 | 2.6778 | 2.6058 | 2.6649 | 2.6334 |
-| ib_code1_ua | 9.0974 | 7.0822 | 10.886 | 10.82 | 7.1258 |
+| fy_code1_mhz | 18.12 | 17.754 | 18.34 | 17.966 | 18.031 |
+| cy_code1_pf | 2.6334 | 2.6778 | 2.6057 | 2.6648 | 2.6333 |
+| ib_code1_ua | 9.0974 | 7.0821 | 10.886 | 10.82 | 7.1258 |
 | ry_code2_kohm | 2.8193 | 2.8365 | 2.8052 | 2.8396 | 2.7927 |
-| fy_code2_mhz | 18.796 | 18.41 | 19.035 | 18.629 | 18.712 |
-| cy_code2_pf | 2.7511 | 2.7967 | 2.7219 | 2.7826 | 2.7509 |
+| fy_code2_mhz | 18.797 | 18.411 | 19.036 | 18.63 | 18.712 |
+| cy_code2_pf | 2.7511 | 2.7967 | 2.7218 | 2.7825 | 2.7508 |
 | ib_code2_ua | 9.8614 | 7.6785 | 11.799 | 11.731 | 7.7227 |
 | ry_code3_kohm | 2.6264 | 2.6432 | 2.6131 | 2.6456 | 2.6016 |
-| fy_code3_mhz | 19.173 | 18.77 | 19.424 | 18.988 | 19.098 |
-| cy_code3_pf | 2.8371 | 2.8848 | 2.8065 | 2.8707 | 2.8362 |
+| fy_code3_mhz | 19.174 | 18.771 | 19.425 | 18.989 | 19.099 |
+| cy_code3_pf | 2.8369 | 2.8847 | 2.8064 | 2.8706 | 2.8361 |
 | ib_code3_ua | 10.625 | 8.2755 | 12.711 | 12.641 | 8.3199 |
 | ry_code4_kohm | 2.4599 | 2.4764 | 2.4472 | 2.4782 | 2.4366 |
-| fy_code4_mhz | 19.77 | 19.351 | 20.038 | 19.573 | 19.7 |
-| cy_code4_pf | 2.9147 | 2.9639 | 2.8827 | 2.9496 | 2.9138 |
+| fy_code4_mhz | 19.771 | 19.352 | 20.039 | 19.574 | 19.7 |
+| cy_code4_pf | 2.9146 | 2.9638 | 2.8826 | 2.9495 | 2.9137 |
 | ib_code4_ua | 11.388 | 8.8728 | 13.622 | 13.551 | 8.917 |
 | ry_code5_kohm | 2.3133 | 2.3295 | 2.3012 | 2.3307 | 2.2914 |
-| fy_code5_mhz | 20.224 | 19.791 | 20.506 | 20.009 | 20.166 |
-| cy_code5_pf | 3.0248 | 3.0751 | 2.9913 | 3.0607 | 3.0231 |
+| fy_code5_mhz | 20.224 | 19.792 | 20.507 | 20.01 | 20.167 |
+| cy_code5_pf | 3.0247 | 3.075 | 2.9912 | 3.0606 | 3.023 |
 | ib_code5_ua | 12.15 | 9.4697 | 14.531 | 14.459 | 9.5134 |
 | ry_code6_kohm | 2.1837 | 2.1997 | 2.1722 | 2.2005 | 2.1631 |
-| fy_code6_mhz | 20.377 | 19.932 | 20.666 | 20.152 | 20.325 |
-| cy_code6_pf | 3.0665 | 3.1196 | 3.0319 | 3.1058 | 3.0646 |
+| fy_code6_mhz | 20.378 | 19.933 | 20.667 | 20.153 | 20.326 |
+| cy_code6_pf | 3.0664 | 3.1195 | 3.0317 | 3.1056 | 3.0645 |
 | ib_code6_ua | 12.911 | 10.066 | 15.437 | 15.365 | 10.109 |
 | ry_code7_kohm | 2.0684 | 2.0842 | 2.0573 | 2.0845 | 2.0489 |
-| fy_code7_mhz | 20.615 | 20.159 | 20.912 | 20.376 | 20.573 |
-| cy_code7_pf | 3.1531 | 3.2079 | 3.1173 | 3.1942 | 3.1505 |
+| fy_code7_mhz | 20.616 | 20.16 | 20.913 | 20.377 | 20.574 |
+| cy_code7_pf | 3.1529 | 3.2077 | 3.1171 | 3.1941 | 3.1504 |
 | ib_code7_ua | 13.668 | 10.661 | 16.34 | 16.269 | 10.702 |
 | ry_code8_kohm | 1.9648 | 1.9804 | 1.9542 | 1.9804 | 1.9463 |
-| fy_code8_mhz | 20.526 | 20.067 | 20.821 | 20.302 | 20.456 |
-| cy_code8_pf | 3.2027 | 3.2599 | 3.1665 | 3.2426 | 3.206 |
+| fy_code8_mhz | 20.529 | 20.069 | 20.823 | 20.305 | 20.458 |
+| cy_code8_pf | 3.2024 | 3.2596 | 3.1661 | 3.2422 | 3.2057 |
 | ib_code8_ua | 14.424 | 11.254 | 17.24 | 17.169 | 11.294 |
 | ry_code9_kohm | 1.8717 | 1.8871 | 1.8614 | 1.8868 | 1.8541 |
-| fy_code9_mhz | 20.297 | 19.843 | 20.591 | 20.049 | 20.26 |
-| cy_code9_pf | 3.3645 | 3.4233 | 3.3267 | 3.408 | 3.365 |
+| fy_code9_mhz | 20.3 | 19.846 | 20.594 | 20.051 | 20.262 |
+| cy_code9_pf | 3.3641 | 3.4229 | 3.3263 | 3.4076 | 3.3647 |
 | ib_code9_ua | 15.176 | 11.846 | 18.135 | 18.066 | 11.884 |
 | ry_code10_kohm | 1.7873 | 1.8026 | 1.7774 | 1.8019 | 1.7705 |
-| fy_code10_mhz | 21.221 | 20.742 | 21.543 | 20.959 | 21.188 |
-| cy_code10_pf | 3.4266 | 3.4849 | 3.3871 | 3.4691 | 3.4266 |
+| fy_code10_mhz | 21.224 | 20.745 | 21.546 | 20.962 | 21.19 |
+| cy_code10_pf | 3.4262 | 3.4845 | 3.3867 | 3.4687 | 3.4262 |
 | ib_code10_ua | 15.925 | 12.435 | 19.026 | 18.959 | 12.471 |
 | ry_code11_kohm | 1.7104 | 1.7256 | 1.7008 | 1.7246 | 1.6944 |
-| fy_code11_mhz | 20.718 | 20.252 | 21.03 | 20.437 | 20.714 |
-| cy_code11_pf | 3.5739 | 3.6341 | 3.5336 | 3.6212 | 3.5713 |
+| fy_code11_mhz | 20.721 | 20.254 | 21.033 | 20.44 | 20.716 |
+| cy_code11_pf | 3.5735 | 3.6336 | 3.5332 | 3.6207 | 3.5709 |
 | ib_code11_ua | 16.67 | 13.021 | 19.912 | 19.847 | 13.055 |
 | ry_code12_kohm | 1.6409 | 1.656 | 1.6315 | 1.6547 | 1.6256 |
-| fy_code12_mhz | 21.061 | 20.579 | 21.376 | 20.797 | 21.021 |
-| cy_code12_pf | 3.5737 | 3.6354 | 3.5339 | 3.6195 | 3.576 |
+| fy_code12_mhz | 21.064 | 20.582 | 21.38 | 20.801 | 21.024 |
+| cy_code12_pf | 3.5732 | 3.6348 | 3.5333 | 3.6189 | 3.5755 |
 | ib_code12_ua | 17.41 | 13.605 | 20.792 | 20.73 | 13.636 |
 | ry_code13_kohm | 1.5763 | 1.5913 | 1.5672 | 1.5897 | 1.5616 |
-| fy_code13_mhz | 20.774 | 20.3 | 21.087 | 20.486 | 20.769 |
-| cy_code13_pf | 3.7344 | 3.7971 | 3.693 | 3.7844 | 3.7331 |
+| fy_code13_mhz | 20.777 | 20.303 | 21.091 | 20.49 | 20.772 |
+| cy_code13_pf | 3.7338 | 3.7965 | 3.6925 | 3.7837 | 3.7326 |
 | ib_code13_ua | 18.146 | 14.184 | 21.667 | 21.607 | 14.213 |
-| ry_code14_kohm | 1.5167 | 1.5316 | 1.5078 | 1.5298 | 1.5026 |
-| fy_code14_mhz | 20.912 | 20.429 | 21.226 | 20.635 | 20.891 |
-| cy_code14_pf | 3.7717 | 3.8362 | 3.7304 | 3.8215 | 3.774 |
+| ry_code14_kohm | 1.5167 | 1.5316 | 1.5078 | 1.5298 | 1.5027 |
+| fy_code14_mhz | 20.916 | 20.433 | 21.23 | 20.639 | 20.895 |
+| cy_code14_pf | 3.7711 | 3.8356 | 3.7297 | 3.8208 | 3.7734 |
 | ib_code14_ua | 18.876 | 14.761 | 22.535 | 22.478 | 14.787 |
 | ry_code15_kohm | 1.4616 | 1.4764 | 1.4529 | 1.4743 | 1.4481 |
-| fy_code15_mhz | 20.3 | 19.833 | 20.601 | 20.015 | 20.3 |
-| cy_code15_pf | 3.9372 | 4.0033 | 3.8955 | 3.9907 | 3.938 |
+| fy_code15_mhz | 20.304 | 19.837 | 20.605 | 20.019 | 20.304 |
+| cy_code15_pf | 3.9365 | 4.0025 | 3.8948 | 3.9899 | 3.9373 |
 | ib_code15_ua | 19.602 | 15.333 | 23.396 | 23.343 | 15.356 |
 | beta | 1.0074 | 1.0054 | 1.0094 | 1.0046 | 1.0114 |
-| fbeta_mhz | 11.244 | 10.964 | 11.408 | 10.984 | 11.342 |
-| rx_mohm | 20.788 | 23.128 | 19.321 | 19.569 | 17.195 |
-| cx_pf | 0.61989 | 0.62141 | 0.61836 | 0.62135 | 0.61929 |
-| alpha | 0.99912 | 0.99885 | 0.99928 | 0.9986 | 0.99942 |
-| falpha_mhz | 14.062 | 13.375 | 14.553 | 13.105 | 14.851 |
-| qalpha | 0.8166 | 0.77845 | 0.86392 | 0.77077 | 0.87695 |
-| rz_ohm | 20.388 | 21.928 | 19.421 | 22.095 | 19.196 |
+| fbeta_mhz | 11.244 | 10.964 | 11.409 | 10.985 | 11.342 |
+| rx_mohm | 20.771 | 23.105 | 19.308 | 19.545 | 17.192 |
+| cx_pf | 0.61996 | 0.62148 | 0.61843 | 0.62143 | 0.61937 |
+| alpha | 0.99912 | 0.99885 | 0.99928 | 0.99861 | 0.99942 |
+| falpha_mhz | 14.046 | 13.361 | 14.538 | 13.091 | 14.836 |
+| qalpha | 0.81654 | 0.77843 | 0.86397 | 0.77079 | 0.87694 |
+| rz_ohm | 20.402 | 21.944 | 19.434 | 22.11 | 19.209 |
 | riref_kohm | 90.963 | 122.55 | 72.452 | 81.79 | 108.75 |
-| bp_phase_code0_transistor_deg | -190.89 | -190.04 | -192.11 | -190.02 | -192.16 |
-| bp_phase_code0_model_deg | -193.01 | -192.04 | -194.4 | -192.06 | -194.43 |
-| bp_phase_code15_transistor_deg | -197.63 | -196.08 | -199.8 | -196.06 | -199.92 |
-| bp_phase_code15_model_deg | -199.95 | -198.31 | -202.32 | -198.35 | -202.37 |
+| bp_phase_code0_transistor_deg | -190.89 | -190.04 | -192.12 | -190.03 | -192.17 |
+| bp_phase_code0_model_deg | -193.01 | -192.05 | -194.41 | -192.06 | -194.43 |
+| bp_phase_code15_transistor_deg | -197.64 | -196.09 | -199.82 | -196.06 | -199.94 |
+| bp_phase_code15_model_deg | -199.97 | -198.32 | -202.34 | -198.36 | -202.38 |
 | worst_code | 12 | 12 | 12 | 12 | 12 |
-| f0_error_pct | 1.6129 | 1.8463 | 1.2714 | 1.7958 | 1.3559 |
+| f0_error_pct | 1.5987 | 1.8562 | 1.2714 | 1.7796 | 1.3717 |
+| model_step_max_pct | 4.2357 | 4.2013 | 4.2523 | 4.2224 | 4.2725 |
+| model_reversals | 0 | 0 | 0 | 0 | 0 |
 
 <!-- end model parameters -->
 
@@ -423,7 +449,7 @@ corner.
 
 ![sylvect_core](layout.png)
 
-The core is 67,300 um2, drawn by layout/sylvect_core.py (KLayout, Python) from the kit's nmosHV,
+The core is 70,337 um2, drawn by layout/sylvect_core.py (KLayout, Python) from the kit's nmosHV,
 pmosHV and cmim PCells, with its unit arrays in common centroid about their centre units, dummies and
 guard rings. C1, C2, R2 and RAG are kit instances of the top cell, outside the drawn core. The README
 describes the floorplan and gives the extracted wiring capacitance of the sensitive nets.
