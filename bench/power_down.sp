@@ -34,6 +34,7 @@ foreach code 0 15
   meas tran z_off avg z_from_ag from=48u to=53u
   meas tran error_end find z_error at=113u
   meas tran last_out when z_error=1m cross=last
+* HOLD is the detector's signal that shorts the gate-line isolation, so f0 is at its value once it falls.
   let hold = v(xdut.xfilter.xcore.hold)
   meas tran hold_off avg hold from=48u to=53u
   let vdd_ua = -vdd_current*1e6
@@ -59,7 +60,6 @@ foreach code 0 15
   end
 
 * WORSE OF THE TWO CODES
-* HOLD is the detector's signal that shorts the gate-line isolation, so f0 is at its value once it falls.
   if vdd_ua gt $vdd_worst
     set vdd_worst = $&vdd_ua
   end
