@@ -255,8 +255,8 @@ after IREF returns or during a supply ramp, and at code 15 the error of the PMOS
 detector therefore also shorts both channels while IREF is absent and until its timer (HOLD) has run out
 after IREF returns, 12 to 17 us, which is longer than a 10 us supply ramp. Z reaches its operating level
 within 1 mV about 3 us after IREF returns. While HOLD is asserted the gate lines sit on their diodes,
-which lowers f0 at code 15 by up to 2 %, so f0 is at its value once HOLD falls. The release moves Z by
-less than 0.3 mV.
+which lowers f0 at code 15 by up to 2 % (design notes, coverage under mismatch), so f0 is at its value
+once HOLD falls. At tt the release moves Z by less than 0.3 mV (startup plot below).
 
 The power-down bench (bench/power_down.sp) turns IREF off over 1 us, holds it off for 50 us and turns it
 back on over 1 us, at codes 0 and 15, with the usual AG source and Z load. The off-state figures are
