@@ -49,7 +49,8 @@ steady over temperature.
 Turning IREF off powers the filter down, since every branch is a copy of it. A detector in the core
 then releases Z to AG through its load, and VDD and AG carry leakage only. When IREF returns, Z is back
 within 1 mV of its level in about 3 us, and f0 is at its value once the detector's timer has run out,
-12 to 17 us after IREF returns. The datasheet gives the figures at every corner.
+12 to 17 us after IREF returns (CI run of commit ee29408, below). The datasheet gives the figures at
+every corner.
 
 The filter carries about 40 Ohm of its own (RAG) between the AG pin and the core, C2 and R2, because
 f0 depends on the impedance in series with M1's source. The benches drive AG through 10 Ohm.
