@@ -228,3 +228,104 @@ proc measure::main {script} {
         exit 1
     }
 }
+
+# EXTRACTED CAPACITANCE
+# A SPICE value in base units. The suffix is read from its first letters only, as SPICE does (pF, MEG).
+proc measure::spice_value {word} {
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)([a-z]*)$} $word -> number suffix]} {
+        error "'$word' is not a SPICE value"
+    }
+    set suffix [string tolower $suffix]
+    set scale 1.0
+    if {[string match meg* $suffix]} {
+        set scale 1e6
+    } elseif {[string match mil* $suffix]} {
+        set scale 25.4e-6
+    } elseif {$suffix ne ""} {
+        set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 g 1e9 t 1e12}
+        set letter [string index $suffix 0]
+        if {![dict exists $scales $letter]} {
+            error "'$word' is not a SPICE value"
+        }
+        set scale [dict get $scales $letter]
+    }
+    return [expr {$number * $scale}]
+}
+
+# The lines of one subcircuit, with continuations joined and comments dropped.
+proc measure::subcircuit_lines {text name} {
+    set joined {}
+    foreach line [split $text \n] {
+        set line [string trim [regsub {(^|\s)[;$].*} $line ""]]
+        if {[string index $line 0] eq "+"} {
+            if {![llength $joined]} {
+                error "continuation line with nothing to continue: $line"
+            }
+            lset joined end "[lindex $joined end] [string range $line 1 end]"
+        } elseif {$line ne "" && [string index $line 0] ne "*"} {
+            lappend joined $line
+        }
+    }
+
+    set inside 0
+    set found 0
+    set lines {}
+    foreach line $joined {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [string equal -nocase [lindex $words 1] $name]} {
+            if {$found} {
+                error "subcircuit $name is defined twice"
+            }
+            set inside 1
+            set found 1
+            lappend lines $line
+        } elseif {$inside && $first eq ".subckt"} {
+            error "subcircuit [lindex $words 1] is nested in $name"
+        } elseif {$inside && $first eq ".ends"} {
+            set inside 0
+        } elseif {$inside} {
+            lappend lines $line
+        }
+    }
+    if {!$found} {
+        error "no subcircuit $name"
+    }
+    if {$inside} {
+        error "subcircuit $name has no .ends"
+    }
+    return $lines
+}
+
+# Sum of every capacitor element (C lines) on net in the named subcircuit, to ground and to other nets,
+# in farads. Kit capacitors (X lines) are devices, not wiring, so they are left out. A net that is on no
+# element of the subcircuit fails, so that a wrong name never reads as zero.
+proc measure::net_capacitance {path subcircuit net} {
+    set lines [measure::subcircuit_lines [measure::read_text $path] $subcircuit]
+    set net [string tolower $net]
+    set seen 0
+    set total 0.0
+    foreach line [lrange $lines 1 end] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {$net in [lrange $words 1 end]} {
+            set seen 1
+        }
+        if {[string index [lindex $words 0] 0] ne "c"} {
+            continue
+        }
+        if {[llength $words] < 4} {
+            error "capacitor without a value in $path: $line"
+        }
+        set value [lindex $words 3]
+        if {[catch {measure::spice_value $value} farads]} {
+            error "unreadable capacitor value in $path: $line"
+        }
+        if {$net in [lrange $words 1 2]} {
+            set total [expr {$total + $farads}]
+        }
+    }
+    if {!$seen} {
+        error "net $net is on no element of $subcircuit in $path"
+    }
+    return $total
+}
