@@ -24,6 +24,15 @@ layout:
 layout-png: layout
 	$(KLAYOUT) -r layout/plot_layout.py -rd gds=build/gds/sylvect_core.gds -rd png=doc/layout.png
 
+# LEF abstract, every routing layer obstructed over the whole cell but the pins. It is written for the
+# core until make layout writes the macro, then for the macro with LEF_CELL=sylvect.
+.PHONY: lef
+LEF_CELL ?= sylvect_core
+MAGIC := magic -dnull -noconsole -rcfile $${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+lef: layout
+	GDS=build/gds/$(LEF_CELL).gds CELL=$(LEF_CELL) LEF=build/lef/$(LEF_CELL).lef $(MAGIC) layout/lef.tcl </dev/null
+
 # Verilog-A VCII for the model bench and the long sweeps
 model: build/model/sylvect_vcii.osdi
 

@@ -228,6 +228,7 @@ against a reference clock is later work.
 | `make layout-png` | redraws doc/layout.png from the built core |
 | `make tune` | the tune bench at tt, printing f0 for every code, the largest step and the span |
 | `make rules` | our own LU.b and wide-metal measurement on the built core |
+| `make lef` | writes the LEF abstract with Magic (layout/lef.tcl) to build/lef/sylvect_core.lef, with every routing layer from Metal1 to TopMetal2 obstructed over the whole cell except at the pins; `make lef LEF_CELL=sylvect` writes build/lef/sylvect.lef once `make layout` draws the macro |
 | `make model` | compiles model/sylvect_vcii.va into build/model/sylvect_vcii.osdi |
 | `make test` | regenerates the DAC arrays, draws the core, compiles the model, runs the measurement and fit tests and the rule measurement, prints the open items and runs `signoff run` on every configuration in signoff/ |
 | `make crossings` | outside CI: the block benches and tune at 17 crossings, and the table in doc/crossings.rst |
