@@ -17,17 +17,19 @@ netlist:
 # KLayout scripts in Python, since KLayout has no Tcl binding
 KLAYOUT := KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz
 
+# The macro reads the core's GDS, so a patched core always reaches the macro too.
 layout:
 	mkdir -p build/gds
 	$(KLAYOUT) -r layout/sylvect_core.py -rd out=build/gds/sylvect_core.gds
+	$(KLAYOUT) -r layout/sylvect.py -rd core=build/gds/sylvect_core.gds -rd out=build/gds/sylvect.gds
 
 layout-png: layout
 	$(KLAYOUT) -r layout/plot_layout.py -rd gds=build/gds/sylvect_core.gds -rd png=doc/layout.png
+	$(KLAYOUT) -r layout/plot_layout.py -rd gds=build/gds/sylvect.gds -rd png=doc/macro.png
 
-# LEF abstract, every routing layer obstructed over the whole cell but the pins. It is written for the
-# core until make layout writes the macro, then for the macro with LEF_CELL=sylvect.
+# LEF abstract, every routing layer obstructed over the whole cell but the pins
 .PHONY: lef
-LEF_CELL ?= sylvect_core
+LEF_CELL ?= sylvect
 MAGIC := magic -dnull -noconsole -rcfile $${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 lef: layout
@@ -46,7 +48,7 @@ tune: layout $(ARRAYS)
 unit:
 	tclsh tests/run.tcl
 
-signoff: layout model $(ARRAYS)
+signoff: layout lef model $(ARRAYS)
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
@@ -90,10 +92,11 @@ crossings: layout $(ARRAYS)
 	tclsh crossings/table.tcl || status=1; \
 	exit $$status
 
-# LU.b and the wide-metal spacing, measured by our own script on the drawn core
+# LU.b and the wide-metal spacing, measured by our own script on the drawn core and on the macro
 .PHONY: rules rules-test
 rules: layout
 	$${PYTHON_EXE:-python3} layout/rules.py build/gds/sylvect_core.gds sylvect_core
+	$${PYTHON_EXE:-python3} layout/rules.py build/gds/sylvect.gds sylvect
 
 rules-test:
 	$${PYTHON_EXE:-python3} tests/test_rules.py

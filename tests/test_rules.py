@@ -342,6 +342,29 @@ for name, layer in (("M1", METAL1), ("M3", METAL3)):
           pair(layer, 12, 0.55, 8, wide_length=12).write(f"{name}_f055_run8"), 0,
           figures={f"{name}.f_min_space_um": "none", f"{name}.f_violations": 0})
 
+# CAPACITOR PLATES
+# The macro's cmim bottom plates are the first Metal5 lines wide enough for M5.e and M5.f, with
+# via-stack pads of the Y and X wires beside them.
+for space, returncode in ((0.55, 1), (0.65, 0)):
+    check(f"M5.f {space} um beside a 58 um plate over 12 um {'fails' if returncode else 'passes'}",
+          pair(METAL5, 58, space, 12, wide_length=58, neighbour_width=2).write(f"m5_plate_{space}"), returncode,
+          ["M5.f"] if returncode else [],
+          figures={"M5.f_min_space_um": space, "M5.f_violations": returncode})
+check("M5.f 0.4 um beside a 58 um plate over 2 um passes",
+      pair(METAL5, 58, 0.4, 2, wide_length=58, neighbour_width=2).write("m5_plate_pad"), 0,
+      figures={"M5.f_min_space_um": "none", "M5.e_min_space_um": 0.4, "M5.f_violations": 0})
+check("M5.e 0.2 um beside a 58 um plate over 2 um fails",
+      pair(METAL5, 58, 0.2, 2, wide_length=58, neighbour_width=2).write("m5_plate_pad_020"), 1, ["M5.e"],
+      figures={"M5.e_min_space_um": 0.2, "M5.e_violations": 1})
+
+# Two plates side by side, as C1 and C2 would be with their bottom plates on different nets
+drawing = Drawing()
+drawing.device()
+drawing.box(METAL5, 0, 0, 58, 58)
+drawing.box(METAL5, 58.5, 0, 116.5, 58)
+check("M5.f 0.5 um between two 58 um plates fails", drawing.write("m5_two_plates"), 1, ["M5.f"],
+      figures={"M5.f_min_space_um": 0.5, "M5.f_violations": 1, "M5.e_violations": 0})
+
 check("M1.f 0.55 um beside a 9 um line over 12 um passes",
       pair(METAL1, 9, 0.55, 12).write("m1_f055_w9"), 0,
       figures={"M1.f_min_space_um": "none", "M1.f_violations": 0})
