@@ -7,12 +7,12 @@ Xcore VDD VSS AGI IREF D3 D2 D1 D0 IIN X Z ZSENSE sylvect_core
 XRAG AG AGI VSS rppd w=20u l=2.8u b=0
 
 * C1, 19.3 pF, bottom plates on the driven VIN side
-* Trimmed on the extracted core so that the two coverage budgets (margin at the worst corner less
+* Trimmed on the extracted macro so that the two coverage budgets (margin at the worst corner less
 * 3 sigma of 30 mismatch samples) come out about equal.
-XC1a IIN VIN cap_cmim w=56.75u l=56.75u
-XC1b IIN VIN cap_cmim w=56.75u l=56.75u
-XC1c IIN VIN cap_cmim w=56.75u l=56.75u
-XC1d IIN VIN cap_cmim w=56.75u l=56.75u
+XC1a IIN VIN cap_cmim w=56.7u l=56.7u
+XC1b IIN VIN cap_cmim w=56.7u l=56.7u
+XC1c IIN VIN cap_cmim w=56.7u l=56.7u
+XC1d IIN VIN cap_cmim w=56.7u l=56.7u
 
 * C2, 27 pF, bottom plates on AGI
 XC2a X AGI cap_cmim w=67u l=67u
