@@ -28,10 +28,16 @@ measure::main {
             puts stderr "$figure: no wiring capacitance on $net of $cell"
             lappend unread $figure
         } else {
-            measure::figure $figure [expr {$farads * 1e15}]
+            set femtofarads($figure) [expr {$farads * 1e15}]
+            measure::figure $figure $femtofarads($figure)
         }
     }
     if {[llength $unread]} {
         error "[llength $unread] of [expr {[llength $nets] / 3}] nets not read: [join $unread]"
+    }
+
+    # WIRING ADDED BY THE MACRO
+    foreach net {y x n2 z} {
+        measure::figure ${net}_added_ff [expr {$femtofarads(${net}_ff) - $femtofarads(core_${net}_ff)}]
     }
 }

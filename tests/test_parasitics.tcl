@@ -73,6 +73,7 @@ check parasitics_bench_both_cells {
     set expected {
         y_ff 450 x_ff 550 n2_ff 170 z_ff 104 vin_ff 2000 agi_ff 1200
         core_y_ff 460 core_x_ff 570 core_n2_ff 173 core_z_ff 106
+        y_added_ff -10 x_added_ff -20 n2_added_ff -3 z_added_ff -2
     }
     if {[dict size $figures] != [dict size $expected]} {
         error "printed [dict keys $figures]"
