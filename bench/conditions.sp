@@ -1,4 +1,4 @@
-Sylvect operating conditions: BP f0 at codes 0 and 15 against IREF, AG and the Z load
+Sylvect operating conditions: BP f0 at codes 0 and 15 against IREF, AG, the Z load and IIN's capacitance
 .include $ROOT/circuit/filter.spice
 .include $ROOT/bench/fixture.spice
 Xdut vdd 0 ag iref d3 d2 d1 d0 vin iin z sylvect
@@ -6,6 +6,9 @@ Xdut vdd 0 ag iref d3 d2 d1 d0 vin iin z sylvect
 * IREF ERROR, A PTAT SHARE BESIDE THE FIXTURE'S OWN SOURCE
 .param iref_error=0
 Biref_error vdd iref i='iref_error*10u*(temper+273.15)/300.15*(1-exp(-max(v(vdd,iref),0)/0.1))'
+
+* CAPACITANCE THAT THE LP SOURCE HANGS ON IIN, THE Y NODE, NONE BUT IN ITS OWN SWEEP
+Ciin iin ag 0
 
 .control
 * Each point finds the BP peak on the tune bench's grid, then again on a grid twenty times finer
@@ -180,6 +183,31 @@ foreach code 0 15
     destroy all
   end
   alter rload = 20k
+
+  * IIN CAPACITANCE TO AG
+  * It adds to C1 at Y, so f0 falls with it and the bound is at code 15.
+  foreach capacitance 0 100 200 300 400 500 600 800 1000
+    let farads = $capacitance*1e-15
+    alter ciin = $&farads
+    ac dec 100 100k 30meg
+    let slope = deriv(vdb(z))
+    let f0 = 0
+    meas ac f0 when slope=0
+    let low = f0*0.95
+    let high = f0*1.05
+    ac dec 2000 $&low $&high
+    let slope = deriv(vdb(z))
+    let f0 = 0
+    meas ac f0 when slope=0
+    if f0 = 0
+      echo "Error: no BP peak at code $code, IIN capacitance $capacitance fF"
+      quit 1
+    end
+    let f0_mhz = f0/1e6
+    echo "f0_code{$code}_ciin_{$capacitance}ff_mhz = $&f0_mhz"
+    destroy all
+  end
+  alter ciin = 0
 end
 .endc
 .end
