@@ -25,7 +25,7 @@ layout:
 
 layout-png: layout
 	$(KLAYOUT) -r layout/plot_layout.py -rd gds=build/gds/sylvect_core.gds -rd png=doc/layout.png
-	$(KLAYOUT) -r layout/plot_layout.py -rd gds=build/gds/sylvect.gds -rd png=doc/macro.png
+	$(KLAYOUT) -r layout/plot_layout.py -rd gds=build/gds/sylvect.gds -rd png=doc/macro.png -rd layers=macro
 
 # LEF abstract, every routing layer obstructed over the whole cell but the pins
 .PHONY: lef
