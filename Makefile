@@ -104,7 +104,7 @@ rules-test:
 clean:
 	rm -rf build
 
-# Outside CI. The datasheet's benches on the extracted core, three at a time on two threads each, and
+# Outside CI. The datasheet's benches on the extracted macro, three at a time on two threads each, and
 # the plots in doc/img. thd_sweep.png needs build/sweeps/thd.txt from 'make sweeps', and gnuplot
 # stops with an error, after the other plots, until it exists.
 CORNERS := tt,slow_cold,fast_hot,slow_hot,fast_cold

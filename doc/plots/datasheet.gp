@@ -16,7 +16,7 @@ bp(i) = responses . "bp" . word(codes, i) . ".txt"
 lp(i) = responses . "lp" . word(codes, i) . ".txt"
 eval style
 set output images . "/bp_lp_response.png"
-set multiplot layout 2,1 title "BP (VIN to Z) and LP (IIN to Z) at tt, extracted core"
+set multiplot layout 2,1 title "BP (VIN to Z) and LP (IIN to Z) at tt, extracted macro"
 set logscale x
 set xrange [0.1:30]
 set lmargin 10
@@ -41,7 +41,7 @@ reset
 tune = runs . "/tune/spec/tune/"
 eval style
 set output images . "/f0_code.png"
-set title "BP f0 against code, extracted core"
+set title "BP f0 against code, extracted macro"
 set xlabel "code"
 set ylabel "f0 (MHz)"
 set xrange [-0.5:15.5]
@@ -60,7 +60,7 @@ reset
 startup = runs . "/startup_wave/spec/startup_wave/tt/startup.txt"
 eval style
 set output images . "/startup.png"
-set multiplot layout 2,1 title "Start-up from a 10 us supply ramp at tt, code 15, extracted core"
+set multiplot layout 2,1 title "Start-up from a 10 us supply ramp at tt, code 15, extracted macro"
 set xrange [0:110]
 set lmargin 10
 set format x ""
