@@ -256,6 +256,102 @@ both gate-line isolation channels. The power-down bench (``signoff sim signoff/s
 With the detector drawn, the extracted core reads the same f0 at the coverage corners as before it, to
 within 0.003 % (tune bench at slow_hot and fast_cold, one run each before and after).
 
+Whole-filter macro
+------------------
+
+layout/sylvect.py draws the macro sylvect: the core's GDS as a child cell, C1 and C2 as 2 x 2 blocks
+of cap_cmim on its left, R2 upright in the 14 um channel between the plates and the core's bus, RAG on
+its side between C1 and C2, and every wire by coordinates from the core's trunk labels. Each
+capacitor's top plate faces the core (IIN for C1, X for C2) and its bottom plate the low-impedance
+side (VIN, AGI). The AG return is a star at RAG's inner pad (AGI): the core's AG trunk on a 3 um
+Metal4 branch with a Metal4 strap down the trunk, R2's bottom end on Metal2 and C2's bottom plate on
+Metal5, each its own wire, so no resistance lies in both M1's source and the C2 and R2 return.
+
+The parasitics bench (``signoff sim signoff/sylvect.toml parasitics --corner tt``, 2026-12-24, on
+the layout of commit 81d7c31) reads the capacitance of each net, to ground and to every other net:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Extracted core
+     - Extracted macro
+     - Added by the macro
+   * - Y (IIN)
+     - 463.5 fF
+     - 506.0 fF
+     - 42.4 fF
+   * - X
+     - 571.6 fF
+     - 618.0 fF
+     - 46.4 fF
+   * - N2
+     - 173.2 fF
+     - 173.7 fF
+     - 0.5 fF
+   * - Z
+     - 105.7 fF
+     - 124.1 fF
+     - 18.4 fF
+   * - VIN
+     - (a port of the filter only)
+     - 131.6 fF
+     -
+   * - AGI
+     - (a port of the filter only)
+     - 327.8 fF
+     -
+
+The macro's own wiring, not the plates, is counted: the kit's cap_cmim and rppd stand as devices in
+both netlists. Y and X each stay under the 100 fF that the plan allows them (own rows macro_wiring_y
+and macro_wiring_x). Z's share includes the ZSENSE tie and the Z wire to the top edge.
+
+With C1 at four 56.75 um squares, as trimmed on the extracted core, the extracted macro read 1.4160
+MHz at code 0, fast_cold, and 1.5810 MHz at code 15, slow_hot (tune bench), 0.19 % and 0.09 % below
+the core, and the 30-sample rows (``signoff sim signoff/sylvect.toml cover_code0 --corner fast_cold``
+and ``cover_code15 --corner slow_hot``, one run each) left budgets of 22.4 kHz (1.55 %) and 21.0 kHz
+(1.35 %), 0.2 points apart. C1 was re-centred to four 56.7 um squares:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Term, extracted macro, C1 at 56.7 um
+     - Code 0, fast_cold
+     - Code 15, slow_hot
+   * - Nominal f0 (tune bench)
+     - 1.4173 MHz
+     - 1.5824 MHz
+   * - Mean and sigma of 30 samples
+     - 1.4166 MHz, 0.26 %
+     - 1.5815 MHz, 0.18 %
+   * - Mean plus or minus 3 sigma (own rows)
+     - 1.4277 MHz
+     - 1.5730 MHz
+   * - Budget left
+     - 22.3 kHz (1.54 %)
+     - 23.0 kHz (1.48 %)
+
+The two budgets lie 0.06 points apart, within the 0.3 points that the plan allows. The CI run in the
+README repeats both rows.
+
+- **TopMetal1 notches at C1.** The kit's DRC on the macro (``signoff run signoff/sylvect_macro.toml
+  --only drc,lvs``) found TM1.b notches along C1's block and none at C2. Cause: the TopMetal1 filled
+  over each block, to close the gaps between its squares that are narrower than the TopMetal1 space,
+  took its edges at a fixed inset from the MIM, but the cmim PCell insets its own TopMetal1 by an amount
+  that depends on the square's side (0.11 um at 67 um, 0.025 um at 56.75 um, none at 56.7 um), so at C1
+  the two edges stepped by less than TM1.b. Fix: the fill takes the edges of the PCell's own TopMetal1.
+  The kit's DRC then read no violation.
+- **The LEF was smaller than the macro.** Magic keeps no shape of a layer that it does not model, and
+  the core's thick-oxide box, which sets the macro's right, top and bottom edges, is one, so the first
+  LEF's SIZE was short of the GDS extent (``make lef``). Fix: a placement boundary (prBoundary)
+  over the whole extent, which layout/lef.tcl reads with the mask hints; the LEF now reads 347.52 by
+  360.11 um, the GDS extent.
+- **VIN's pin spans C1's bottom plate.** Magic writes a pin as the metal under its label, so VIN's
+  Metal5 pin in the LEF runs from the left edge across C1's bottom plate at the wire's height, 138.2 by
+  10 um. No fix: a receiver's wire may land anywhere on it, and the other routing layers over the plate
+  are obstructed.
+
 Voltage buffer
 --------------
 

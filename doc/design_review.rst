@@ -5,8 +5,9 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
 plan and worked concrete cases through it by hand. A second review of the plan added two cases later.
 Every fix below is in the circuit or the benches, and no limit was eased. The last column names the
 bench or run in this project that covers the case. Rows are run by ``signoff run signoff/sylvect.toml``
-at the five corners (tt, slow_cold, fast_hot, slow_hot and fast_cold) on the extracted core unless the
-row says otherwise.
+at the five corners (tt, slow_cold, fast_hot, slow_hot and fast_cold) on the extracted macro (the
+extracted core in the loop and model benches) unless the row says otherwise; rows covered before the
+macro was drawn name the run on the extracted core that covered them.
 
 First review
 ------------
@@ -276,22 +277,35 @@ the run that shows it.
      - The filter bench is shortened, with its figures checked before and after, and the startup,
        power-down, THD and tune benches are cheapened with their figures checked against the run
        before (design notes).
-     - CI time of a clean-clone run in the README: 1401 s (commit ee29408)
+     - CI time of a clean-clone run in the README: 1180 s (commit bc685af), with the macro
    * - 27
      - A wire resistance shared by M1's source and the C2 and R2 return moves f0 unseen, since extraction
        is capacitance only.
      - moderate
-     - Not built yet: the whole-filter macro, where this return is drawn, stands in signoff/pending.
-     - none yet
+     - The AG return of the macro is a star at RAG's inner pad (AGI): the core's AG trunk, R2's bottom
+       end and C2's bottom plate each have a wire of their own (layout/sylvect.py, AGI star). The
+       datasheet states the AG source impedance that coverage allows.
+     - the macro's LVS and f0 at code 15 at five corners (``signoff run signoff/sylvect_macro.toml``)
+       and every row on the extracted macro, in the CI run of 2026-12-24 (commit bc685af); the AG
+       source range from the conditions bench in ``make datasheet`` of 2026-12-24 22:33 UTC (commit
+       81d7c31)
    * - 28
      - A receiver's router may cross C1, C2, Y or X, since a LEF written from drawn metal alone leaves
        the upper metals over the capacitors open.
      - moderate
-     - Not built yet: the macro and its LEF stand in signoff/pending.
-     - none yet
+     - ``make lef`` obstructs Metal1 to TopMetal2 over the whole macro but the pins (layout/lef.tcl).
+       The datasheet states the capacitance allowed on IIN and on Z.
+     - the macro's LEF check in the CI run of 2026-12-24 (commit bc685af): no metal outside a PIN or
+       OBS, 11 pins, 347.52 by 360.11 um; the IIN and Z load sweeps of the conditions bench in ``make
+       datasheet`` of 2026-12-24 22:33 UTC (commit 81d7c31)
    * - 29
      - A fault could simulate a stale macro once the benches run the extracted macro and a fault's build
        draws only the core.
      - moderate
-     - Not built yet: the macro stands in signoff/pending.
-     - none yet
+     - ``make layout`` draws the core and then the macro from the core's GDS, and every fault's build
+       runs it.
+     - the faults of ``signoff run signoff/sylvect.toml`` in the CI run of 2026-12-24 (commit bc685af),
+       each built by ``make layout``: extra_y_msb_unit caught by tuning_step in the tune bench and
+       missing_detector_leak by wakeup in the power-down bench, both on the extracted macro, and
+       short_compensation_cap by phase_margin in the loop bench, on the extracted core; and the macro's
+       own fault, the ZSENSE tie left out, caught by its LVS

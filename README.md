@@ -20,7 +20,7 @@ steady over temperature.
                                          R2 || C2 to AGI    +- ZSENSE-+
          +------------------- sylvect_core ----------------------+
     AG -- RAG -- AGI, the ground of the core, C2 and R2
-         C1, C2, R2 and RAG are kit instances in the top cell sylvect, which ties ZSENSE to Z.
+         The macro sylvect draws C1, C2, R2 and RAG from the kit's PCells around the core, and ties ZSENSE to Z.
 ```
 
 | Subcircuit | File | Contents |
@@ -32,24 +32,29 @@ steady over temperature.
 | sylvect_voltage_buffer | circuit/voltage_buffer.spice | PMOS pair, NMOS mirror load, PMOS follower, Cc, power-down switch |
 | sylvect_power_down | circuit/power_down.spice | IREF detector and settling timer for power-down and wake-up |
 | sylvect_core | circuit/core.spice | the blocks above; the drawn core, from layout/sylvect_core.py |
-| sylvect_filter, sylvect | circuit/filter.spice | core, C1 and C2 (cap_cmim), R2 and RAG (rppd); sylvect ties ZSENSE to Z |
+| sylvect_filter, sylvect | circuit/filter.spice | core, C1 and C2 (cap_cmim), R2 and RAG (rppd); sylvect ties ZSENSE to Z; the drawn macro, from layout/sylvect.py |
 
 ## Ports of sylvect
 
-| Port | Function | Level |
-|---|---|---|
-| VDD, VSS | supply | 3.0 to 3.6 V |
-| AG | analog ground | VDD/2; the source impedance and offset that coverage allows, and the current the source must sink, are in the datasheet's operating conditions |
-| IREF | reference current | 10 uA x T/300.15 K into the pin, from a source at VDD; turning it off powers the filter down |
-| D3..D0 | tuning code, D3 the MSB | 3.3 V CMOS, always driven; code 0 gives the lowest f0 |
-| VIN | BP input, through C1 | driven through 50 Ohm |
-| IIN | LP input (the Y node) | current from a source of 1 MOhm or more |
-| Z | output | load 2 pF parallel 20 kOhm to AG |
+The macro is 347.52 by 360.11 um (125,150 um2), its origin at the lower left corner. Positions are the
+centre of each pin's shape in the LEF (build/lef/sylvect.lef, `make lef`), x along the bottom and top
+edges and y along the left edge.
+
+| Port | Function | Level | Side, layer | Position (um) |
+|---|---|---|---|---|
+| VDD | supply | 3.0 to 3.6 V | top, Metal3 1.1 um | x 173.40 |
+| VSS | supply return | 0 V | top, Metal3 1.1 um | x 174.84 |
+| AG | analog ground | VDD/2; the source impedance and offset that coverage allows, and the current the source must sink, are in the datasheet's operating conditions | left, Metal3 20 um | y 176.40 |
+| IREF | reference current | 10 uA x T/300.15 K into the pin, from a source at VDD; turning it off powers the filter down | bottom, Metal3 0.26 um | x 165.24 |
+| D3..D0 | tuning code, D3 the MSB | 3.3 V CMOS, always driven; code 0 gives the lowest f0 | top, Metal3 0.26 um | x 170.04, 170.52, 171.00, 171.48 |
+| VIN | BP input, through C1 | driven through 50 Ohm | left, Metal5 10 um | y 64.00 |
+| IIN | LP input (the Y node) | current from a source of 1 MOhm or more; the capacitance it may add is in the datasheet | left, TopMetal1 3 um | y 109.00 |
+| Z | output | load 2 pF parallel 20 kOhm to AG; the range that coverage allows is in the datasheet | top, Metal3 0.26 um | x 156.60 |
 
 Turning IREF off powers the filter down, since every branch is a copy of it. A detector in the core
 then releases Z to AG through its load, and VDD and AG carry leakage only. When IREF returns, Z is back
 within 1 mV of its level in about 3 us, and f0 is at its value once the detector's timer has run out,
-12 to 17 us after IREF returns (CI run of commit ee29408, below). The datasheet gives the figures at
+12 to 17 us after IREF returns (CI run of commit bc685af, below). The datasheet gives the figures at
 every corner.
 
 The filter carries about 40 Ohm of its own (RAG) between the AG pin and the core, C2 and R2, because
@@ -61,64 +66,72 @@ the model.
 
 ## Results
 
-Every figure below is from the run of `bash .ci/run` on a clean clone on 2026-12-24 (commit ee29408), in
-which `signoff run signoff/sylvect.toml` simulated the whole filter with the drawn core extracted by
-`signoff extract` (transistors with their layout junctions and wiring capacitance) and the kit's C1, C2,
-R2 and RAG. Each row is held at every corner unless its limit names one; the worst corner is given.
+Every figure below is from the run of `bash .ci/run` on a clean clone on 2026-12-24 (commit bc685af), in
+which `signoff run signoff/sylvect.toml` simulated the drawn macro sylvect extracted by `signoff extract`
+(transistors with their layout junctions, the kit's cap_cmim and rppd as drawn, and the wiring
+capacitance of core and macro). The loop bench, which opens ZSENSE, and the model bench ran the
+extracted core with the kit's C1, C2, R2 and RAG from the schematic. Each row is held at every corner
+unless its limit names one; the worst corner is given.
 
 | Row | Limit | Worst | View | Corner | Bench |
 |---|---|---|---|---|---|
-| BP f0, code 0 | at most 1.45 MHz | 1.4187 MHz | extracted | fast_cold | tune |
-| BP f0, code 15 | at least 1.55 MHz | 1.5824 MHz | extracted | slow_hot | tune |
-| Largest step between adjacent codes | at most 5 % | 4.29 % | extracted | tt | tune |
-| Codes whose f0 does not rise | 0 | 0 | extracted | every corner | tune |
-| Span, f0 at code 15 over code 0 (stretch) | at least 1.40 at tt | 1.541 | extracted | tt | tune |
-| sigma(f0)/f0 at code 8, 30 samples | at most 2 % at tt | 0.15 % | extracted | tt | match |
-| Z offset at code 15, mean and 3 sigma, 30 samples | within 20 mV at tt | -2.3 to 7.2 mV | extracted | tt | offset |
-| Z buffer phase margin | at least 50 deg | 60.5 deg | extracted | fast_cold | loop |
-| Start-up, settling to 1 mV after the supply ramp, worse of codes 0 and 15 | at most 50 us | 1.31 us | extracted | slow_hot | startup |
-| BP THD at f0, 20 mVpp, worst of codes 0, 8, 15 | at most 3 % | 2.41 % | extracted | fast_cold | thd_bp |
-| LP THD at f0, 2 uApp (stretch) | at most 2 % | 1.54 % | extracted | fast_cold | thd_lp |
-| Power at code 15 | at most 500 uW at tt | 411 uW | extracted | tt | power |
-| BP selectivity, code 8 | at least 6 dB | 10.2 dB | extracted | slow_hot | filter |
-| LP selectivity, code 8 | at least 30 dB at tt | 47.3 dB | extracted | tt | filter |
-| Model f0 against transistors, 16 codes | within 3 % | 1.86 % | model against extracted | slow_cold | model |
+| BP f0, code 0 | at most 1.45 MHz | 1.4173 MHz | extracted macro | fast_cold | tune |
+| BP f0, code 15 | at least 1.55 MHz | 1.5824 MHz | extracted macro | slow_hot | tune |
+| Largest step between adjacent codes | at most 5 % | 4.29 % | extracted macro | tt | tune |
+| Codes whose f0 does not rise | 0 | 0 | extracted macro | every corner | tune |
+| Span, f0 at code 15 over code 0 (stretch) | at least 1.40 at tt | 1.542 | extracted macro | tt | tune |
+| sigma(f0)/f0 at code 8, 30 samples | at most 2 % at tt | 0.20 % | extracted macro | tt | match |
+| Z offset at code 15, mean and 3 sigma, 30 samples | within 20 mV at tt | -2.4 to 6.8 mV | extracted macro | tt | offset |
+| Z buffer phase margin | at least 50 deg | 60.5 deg | extracted core | fast_cold | loop |
+| Start-up, settling to 1 mV after the supply ramp, worse of codes 0 and 15 | at most 50 us | 1.31 us | extracted macro | slow_hot | startup |
+| BP THD at f0, 20 mVpp, worst of codes 0, 8, 15 | at most 3 % | 2.40 % | extracted macro | fast_cold | thd_bp |
+| LP THD at f0, 2 uApp (stretch) | at most 2 % | 1.54 % | extracted macro | fast_cold | thd_lp |
+| Power at code 15 | at most 500 uW at tt | 411 uW | extracted macro | tt | power |
+| BP selectivity, code 8 | at least 6 dB | 10.2 dB | extracted macro | slow_hot | filter |
+| LP selectivity, code 8 | at least 30 dB at tt | 47.4 dB | extracted macro | tt | filter |
+| Model f0 against transistors, 16 codes | within 3 % | 1.85 % | model against extracted core | slow_cold | model |
 | Model's own largest step (own row) | at most 5 % at tt | 4.24 % | model | tt | model |
 | Model's codes whose f0 does not rise (own row) | 0 at tt | 0 | model | tt | model |
-| BP f0, code 0, mean plus 3 sigma of 30 samples (own row) | at most 1.45 MHz at fast_cold | 1.4268 MHz | extracted | fast_cold | cover_code0 |
-| BP f0, code 15, mean minus 3 sigma of 30 samples (own row) | at least 1.55 MHz at slow_hot | 1.5746 MHz | extracted | slow_hot | cover_code15 |
-| VDD current with IREF off, worse of codes 0 and 15 (own row) | at most 1 uA | 0.140 uA | extracted | fast_hot | power_down |
-| AG current with IREF off (own row) | at most 1 uA | 0.053 uA | extracted | fast_hot | power_down |
-| Z less AG with IREF off (own row) | within 50 mV | 0.35 mV | extracted | slow_hot | power_down |
-| Wake-up, settling to 1 mV after IREF returns (own row) | at most 20 us | 3.46 us | extracted | slow_hot | power_down |
+| BP f0, code 0, mean plus 3 sigma of 30 samples (own row) | at most 1.45 MHz at fast_cold | 1.4277 MHz | extracted macro | fast_cold | cover_code0 |
+| BP f0, code 15, mean minus 3 sigma of 30 samples (own row) | at least 1.55 MHz at slow_hot | 1.5730 MHz | extracted macro | slow_hot | cover_code15 |
+| VDD current with IREF off, worse of codes 0 and 15 (own row) | at most 1 uA | 0.140 uA | extracted macro | fast_hot | power_down |
+| AG current with IREF off (own row) | at most 1 uA | 0.053 uA | extracted macro | fast_hot | power_down |
+| Z less AG with IREF off (own row) | within 50 mV | 0.35 mV | extracted macro | slow_hot | power_down |
+| Wake-up, settling to 1 mV after IREF returns (own row) | at most 20 us | 3.46 us | extracted macro | slow_hot | power_down |
+| Capacitance that the macro's wiring adds at Y (own row) | at most 100 fF | 42.4 fF | both extractions | tt | parasitics |
+| Capacitance that the macro's wiring adds at X (own row) | at most 100 fF | 46.4 fF | both extractions | tt | parasitics |
 
 `signoff run signoff/sylvect.toml` ends SIGNOFF PASS, with the four planted circuit faults caught
-(faults check): an extra unit in the Y sink's MSB group (fails tuning_step, and model_tuning_step as a
-second entry), a short compensation capacitor (fails phase_margin) and the power-down detector drawn
-without its leak (fails wakeup). In the same run `signoff run signoff/sylvect_core.toml` ends SIGNOFF
-PASS: zero DRC errors in the kit's deck, an LVS match, f0 at code 15 of 1.5824 MHz at slow_hot (least
-of the five corners) on the extracted core, and the planted layout fault caught. Both runs write their
-tables to build/signoff/NAME/spec/table.md. signoff/pending holds only the whole-filter macro, which is
-not built yet. The datasheet gives every row with its minimum, typical and maximum, f0 for every code at
-every corner, and the power-down figures at every corner, from the same run.
+(faults check): an extra unit in the Y sink's MSB group (fails tuning_step, 6.30 % at fast_cold, and
+model_tuning_step, 5.71 % at tt, as a second entry), a short compensation capacitor (fails
+phase_margin) and the power-down detector drawn without its leak (fails wakeup). Each fault's build
+runs `make layout`, which redraws the macro from the patched core. In the same run `signoff run
+signoff/sylvect_core.toml` ends SIGNOFF PASS (zero DRC errors in the kit's deck, an LVS match, f0 at code
+15 of 1.5824 MHz at slow_hot on the extracted core, the planted layout fault caught), and so does
+`signoff run signoff/sylvect_macro.toml`: zero DRC errors, an LVS match of 171 devices and 11 ports, the
+LEF's 11 pins and size with no metal outside a pin or obstruction, f0 at code 15 of 1.5824 MHz at
+slow_hot (least of the five corners) on the extracted macro, and the ZSENSE tie left out caught by its
+LVS. The runs write their tables to build/signoff/NAME/spec/table.md. signoff/pending is empty. The
+datasheet gives every row with its minimum, typical and maximum, f0 for every code at every corner, and
+the power-down figures at every corner, from the same run.
 
-The 30-sample rows are new draws against the run of commit 8496d50, because the extracted netlist's
-devices and their order changed with the power-down detector. sigma(f0)/f0 at tt read 0.23 % there and
-reads 0.15 % here, and the two coverage rows moved by the same kind of amount.
+The 30-sample rows are new draws against the run of commit ee29408, because the extracted netlist's
+devices and their order changed with the macro. sigma(f0)/f0 at tt read 0.15 % there and reads 0.20 %
+here.
 
-f0 at the five corners on the extracted core, in MHz:
+f0 at the five corners on the extracted macro, in MHz, with the phase margin on the extracted core:
 
 | Corner | Process, supply, temperature, passives | Code 0 | Code 15 | Largest step | Phase margin |
 |---|---|---|---|---|---|
-| tt | tt, 3.3 V, 27 C, typical | 1.2011 | 1.8510 | 4.29 % | 63.3 deg |
-| slow_cold | ss, 3.0 V, -40 C, wcs | 1.0451 | 1.6020 | 4.28 % | 65.0 deg |
-| fast_hot | ff, 3.6 V, 85 C, bcs | 1.3998 | 2.1662 | 4.28 % | 61.1 deg |
-| slow_hot | ss, 3.0 V, 85 C, wcs | 1.0330 | 1.5824 | 4.26 % | 65.3 deg |
-| fast_cold | ff, 3.6 V, -40 C, bcs | 1.4187 | 2.2007 | 4.28 % | 60.5 deg |
+| tt | tt, 3.3 V, 27 C, typical | 1.2001 | 1.8508 | 4.29 % | 63.3 deg |
+| slow_cold | ss, 3.0 V, -40 C, wcs | 1.0444 | 1.6019 | 4.28 % | 65.0 deg |
+| fast_hot | ff, 3.6 V, 85 C, bcs | 1.3984 | 2.1659 | 4.28 % | 61.1 deg |
+| slow_hot | ss, 3.0 V, 85 C, wcs | 1.0323 | 1.5824 | 4.26 % | 65.3 deg |
+| fast_cold | ff, 3.6 V, -40 C, bcs | 1.4173 | 2.2003 | 4.29 % | 60.5 deg |
 
 The coverage budget at each end is the margin at its worst corner less three sigma of mismatch there:
-23.2 kHz (1.60 %) at code 0, fast_cold, and 24.6 kHz (1.59 %) at code 15, slow_hot. The design notes
-give each term and its run. The crossings of the specification's ranges that the five corners leave out
+22.3 kHz (1.54 %) at code 0, fast_cold, and 23.0 kHz (1.48 %) at code 15, slow_hot, 0.06 points apart,
+with C1 re-centred on the extracted macro. The design notes give each term and its run. The crossings of the specification's ranges that the five corners leave out
 are in doc/crossings.rst (run of 2026-12-24, 07:22 UTC, on the circuit before the power-down detector,
 which moves f0 at the coverage corners by 0.003 % or less); none of them reaches either end.
 
@@ -184,9 +197,56 @@ The group nodes join Y and N2 when their switches are on, which adds up to 424 f
 detector left Y and N2 as they were and added 0.1 fF at X and 0.8 fF at Z, most of it along a Z track
 2.2 um longer because the PMOS gate-line short widens the PMOS bias row.
 
-`make rules` measures two of the kit's rules on the built GDS with our own script (layout/rules.py). In
-the CI run above it reads 11.6 um as the farthest any part of an N+ area outside a well lies from a
-substrate tie (LU.b, at most 20 um), and finds no line wide enough to bring in the wide-metal spacing rules.
+### Whole-filter macro
+
+![sylvect](doc/macro.png)
+
+The macro sylvect (347.52 by 360.11 um, 125,150 um2) is drawn by layout/sylvect.py, a KLayout script of
+its own. It places the core's GDS as a child cell and draws C1 (four 56.7 um cmim squares) and C2
+(four 67 um squares) on its left, where the core's ports are, R2 upright in the 14 um channel between
+the plates and the core's bus, and RAG on its side between the two capacitors, all from the kit's
+PCells, with every wire by coordinates from the core's trunk labels:
+
+- each capacitor's top plate on the node that the core drives or senses (IIN and Y for C1, X for C2),
+  joined to its trunk by a 0.5 um Metal4 wire across the bus; the bottom plates on VIN and AGI, and
+  no other net under a capacitor
+- the AG return a star at RAG's inner pad (AGI), with the core's AG trunk (a 3 um Metal4 branch and a
+  Metal4 strap down the trunk), R2's bottom end (Metal2) and C2's bottom plate (Metal5) each on a wire
+  of its own
+- ZSENSE tied to Z on Metal4 beside the Z trunk, inside the macro
+- the pins on metal at the edge: the code, supply and output pins on top, where the core's trunks end,
+  IREF at the bottom, and VIN, IIN and AG on the left beside the passives (Ports of sylvect, above)
+
+VDD and VSS carry at most about 150 uA (536 uW at 3.6 V, fast_hot, code 15), 0.58 mA/um on the core's
+0.26 um Metal3 trunks and 0.14 mA/um at the 1.1 um pins, against the 2 mA/um average DC current
+density that the kit's technology LEF (sg13g2_tech.lef) gives Metal3.
+
+`make layout` draws the core and then the macro from the core's GDS, so a patched core always reaches
+the macro. `make lef` writes build/lef/sylvect.lef with Magic (layout/lef.tcl): CLASS BLOCK, the eleven
+pins, and every routing layer from Metal1 to TopMetal2 obstructed over the whole macro except at the
+pins, so that no receiver's wire crosses C1, C2, Y or X. `make layout-png` redraws doc/macro.png, on
+poly, Metal3 to TopMetal1, the MIM and the boundary.
+
+The macro's wiring adds to the core's nets, in the parasitics bench (`signoff sim signoff/sylvect.toml
+parasitics --corner tt`, 2026-12-24, layout of commit 81d7c31), counted to ground and to every other net:
+
+| Net | Extracted core | Extracted macro | Added |
+|---|---|---|---|
+| Y (IIN) | 463.5 fF | 506.0 fF | 42.4 fF |
+| X | 571.6 fF | 618.0 fF | 46.4 fF |
+| N2 | 173.2 fF | 173.7 fF | 0.5 fF |
+| Z | 105.7 fF | 124.1 fF | 18.4 fF |
+
+Y and X each stay under the 100 fF that the plan allows (own rows macro_wiring_y and macro_wiring_x).
+
+`make rules` measures two of the kit's rules on both GDS files with our own script (layout/rules.py).
+In the CI run above it reads 11.6 um as the farthest any part of an N+ area outside a well lies from a
+substrate tie (LU.b, at most 20 um) in the core and in the macro. In the core no space beside a wide
+line falls within the script's search (2.2 um on Metal1, 2.4 um on Metal2 to Metal5, 6 um beside a line
+wider than 10 um). In the macro the capacitor plates, the AG pin and the wider branches bring the
+wide-metal rules in, and the least spaces beside them read 0.50 um on Metal2, 0.34 um on Metal3 and 0.80 um
+on Metal5 (M2.e, M3.e and M5.e, at least 0.24 um), with no space below 6 um beside a line wider than
+10 um (M3.f and M5.f, at least 0.6 um).
 
 ## Origin of the technique
 
@@ -210,8 +270,9 @@ The project needs these tools on the machine:
 - `signoff`, the project's sign-off command. The last line of a run is its verdict, and only
   SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 - ngspice 45 with OSDI, and the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk).
-- KLayout 0.30 with the kit's PCell library, Magic and Netgen (for the sign-off's DRC, LVS and extraction),
-  and Python 3 with KLayout's Python module (layout/rules.py and its tests).
+- KLayout 0.30 with the kit's PCell library (both layout scripts), Magic and Netgen (for the sign-off's
+  DRC, LVS and extraction, and Magic for `make lef`), and Python 3 with KLayout's Python module
+  (layout/rules.py and its tests).
 - Tcl 8.6 (`tclsh`), GNU make and patch.
 - OpenVAF, which compiles the Verilog-A model for ngspice's OSDI. It has no Debian package, and CI
   stops with a message if it is missing.
@@ -224,16 +285,16 @@ against a reference clock is later work.
 
 | Command | What it does |
 |---|---|
-| `make layout` | draws the core into build/gds/sylvect_core.gds |
-| `make layout-png` | redraws doc/layout.png from the built core |
+| `make layout` | draws the core into build/gds/sylvect_core.gds and then the macro, from the core's GDS, into build/gds/sylvect.gds |
+| `make layout-png` | redraws doc/layout.png from the built core and doc/macro.png from the built macro |
 | `make tune` | the tune bench at tt, printing f0 for every code, the largest step and the span |
-| `make rules` | our own LU.b and wide-metal measurement on the built core |
-| `make lef` | writes the LEF abstract with Magic (layout/lef.tcl) to build/lef/sylvect_core.lef, with every routing layer from Metal1 to TopMetal2 obstructed over the whole cell except at the pins; `make lef LEF_CELL=sylvect` writes build/lef/sylvect.lef once `make layout` draws the macro |
+| `make rules` | our own LU.b and wide-metal measurement on the built core and on the built macro |
+| `make lef` | writes the macro's LEF abstract with Magic (layout/lef.tcl) to build/lef/sylvect.lef, with every routing layer from Metal1 to TopMetal2 obstructed over the whole macro except at the pins; `make lef LEF_CELL=sylvect_core` writes the core's |
 | `make model` | compiles model/sylvect_vcii.va into build/model/sylvect_vcii.osdi |
-| `make test` | regenerates the DAC arrays, draws the core, compiles the model, runs the measurement and fit tests and the rule measurement, prints the open items and runs `signoff run` on every configuration in signoff/ |
+| `make test` | regenerates the DAC arrays, draws the core and the macro, compiles the model, runs the measurement and fit tests and the rule measurement, prints the open items, writes the LEF and runs `signoff run` on every configuration in signoff/ |
 | `make crossings` | outside CI: the block benches and tune at 17 crossings, and the table in doc/crossings.rst |
 | `make sweeps` | outside CI: BP and LP THD against input level on the model at codes 0, 8 and 15 and every corner, one point of each on the transistors at tt, and the table in doc/sweeps.rst |
-| `make datasheet` | outside CI: the datasheet's benches on the extracted core and the plots in doc/img |
+| `make datasheet` | outside CI: the datasheet's benches on the extracted macro and the plots in doc/img |
 | `make mismatch200` | outside CI: the two coverage rows with 200 mismatch samples each |
 | `make sensitivity` | outside CI: sigma(f0) with mismatch on in one group of devices at a time, on the schematic |
 | `signoff sim signoff/sylvect.toml BENCH --corner CORNER` | one bench at one corner, while designing |
@@ -252,17 +313,20 @@ transistors' over the 16 codes (row model_f0), and `make sweeps` runs the long T
 ## Open items
 
 signoff/pending lists every row, part and fault that is not met or not built yet, each with its reason.
-`make test` prints it. It holds one item: the whole-filter macro sylvect (core, C1, C2, R2 and RAG drawn
-as one cell, with its LEF), whose locked limits are copied to signoff/sylvect_macro.limits.toml and
-which no configuration runs yet.
+`make test` prints it. It is empty: every row of the three configurations is met, and the whole-filter
+macro, the last part it held, is drawn and signed off. The specification's later work, a
+frequency-locked loop that sets the code against a reference clock, has no row, cell or fault in the
+locked limits and is not built.
 
 ## CI time
 
-A whole `bash .ci/run` on a clean clone, with an empty HOME, took 1401 s (23 minutes) on this 8-core
-machine (2026-12-24, commit ee29408), against the 25 minutes that leave room for the whole-filter macro.
-Of that, `signoff run signoff/sylvect.toml` spent 835 s on its rows at five corners, four 30-sample rows
-and the model bench on the extracted core, and 320 s on the four circuit faults, and `signoff run
-signoff/sylvect_core.toml` about 3.7 minutes on DRC, LVS, extraction, f0 at code 15 at five corners and
-the layout fault. That run ended SIGNOFF PASS on both configurations, and the results above are its
-figures. The run of the commit before it (48e492f), with the same circuit and longer benches, took
-1982 s; the design notes give the changes and what each did to the figures.
+A whole `bash .ci/run` on a clean clone, with an empty HOME, took 1180 s (20 minutes) on this 8-core
+machine (2026-12-24, 22:49 to 23:09 UTC, commit bc685af), under the 30 minutes that CI is held to. Of
+that, `signoff run signoff/sylvect.toml` spent 662 s on its rows at five corners, four 30-sample rows,
+the model bench and the parasitics bench, on the extracted macro and core, and 216 s on the four
+circuit faults; `signoff run signoff/sylvect_core.toml` about 150 s on DRC, LVS, extraction, f0 at code
+15 at five corners and the layout fault; and `signoff run signoff/sylvect_macro.toml` about 140 s on the
+same for the macro, its LEF and its fault. The three configurations ended SIGNOFF PASS, and the results
+above are that run's figures. The run before the macro (commit ee29408) took 1401 s with two
+configurations, of which 835 s on the rows of sylvect.toml; this run was not repeated, so how far the
+time varies from one run to the next on this machine was not measured.

@@ -9,11 +9,12 @@ tuning loop can always find a code for its channel. A voltage at VIN gives the B
 IIN the LP output, both at the low-impedance Z port. The IP runs from one 3.0 to 3.6 V supply on sg13_hv
 devices, with the analog ground AG and a PTAT reference current IREF from outside.
 
-Every figure below names the run that made it and the view that was simulated: extracted (the drawn core
-extracted with its wiring capacitance, with the kit's C1, C2, R2 and RAG), schematic, or model.
-Runs at commit 33018a6 and 8496d50 were made before the power-down detector was added to the core. The
-detector moves f0 at the coverage corners by 0.003 % or less and leaves the noise at tt as it was
-(Noise and dynamic range), and the characteristics, power and power-down tables come from runs with it.
+Every figure below names the run that made it and the view that was simulated: extracted, schematic,
+or model. Extracted is the drawn macro sylvect extracted by `signoff extract` (transistors with their
+layout junctions, the kit's cap_cmim and rppd as drawn, and the wiring capacitance of core and macro),
+except in the loop and model benches, which open ZSENSE or drive the core's ports and so run the
+extracted core with the kit's C1, C2, R2 and RAG from the schematic. The linearity sweeps were run
+before the macro was drawn and say so where they are given.
 
 ## Function
 
@@ -46,10 +47,11 @@ about 4.3 %, and the span from code 0 to code 15 is about 1.54.
     AG -- RAG -- AGI: the core's ground, C2 and R2
 ```
 
-C1 (19.3 pF, cap_cmim), C2 (27 pF, cap_cmim), R2 (10 kOhm, rppd) and RAG (about 40 Ohm, rppd) are kit
-instances in the top cell sylvect, around the drawn core sylvect_core. The core holds the bias mirrors,
-the DAC of unit mirrors, the current buffer (M1, M2 and the node-2 mirror to X) and the closed-loop
-voltage buffer (PMOS pair, NMOS mirror load, PMOS follower, compensation capacitor).
+C1 (19.3 pF, cap_cmim), C2 (27 pF, cap_cmim), R2 (10 kOhm, rppd) and RAG (about 40 Ohm, rppd) are drawn
+from the kit's PCells around the core sylvect_core in the macro sylvect (Layout and pins, below). The
+core holds the bias mirrors, the DAC of unit mirrors, the current buffer (M1, M2 and the node-2 mirror
+to X), the closed-loop voltage buffer (PMOS pair, NMOS mirror load, PMOS follower, compensation
+capacitor) and the power-down detector.
 
 ## Ports
 
@@ -63,69 +65,128 @@ voltage buffer (PMOS pair, NMOS mirror load, PMOS follower, compensation capacit
 | IIN | LP input, the Y node | current from a source of 1 MOhm or more |
 | Z | output | loaded by the next stage, 2 pF parallel 20 kOhm to AG nominal |
 
+Each pin's side, layer and position on the macro are under Layout and pins.
+
+## Layout and pins
+
+![The macro sylvect](macro.png)
+
+The macro sylvect is 347.52 by 360.11 um (125,150 um2), with its origin at the lower left corner; the
+core sylvect_core (70,337 um2) fills its right part. C2 (upper) and C1 (lower) lie on the core's left,
+where its ports are, with R2 upright in the channel between them and the core and RAG on its side
+between the two capacitors. `make lef` writes its LEF abstract (CLASS BLOCK), with every routing layer
+from Metal1 to TopMetal2 obstructed over the whole macro except at the pins: no wire of the receiver may
+cross it, since a wire over C1, C2, Y or X moves f0. Positions are the centre of each pin's shape in the
+LEF.
+
+| Pin | Side | Layer, width | Position (um) |
+|---|---|---|---|
+| D3, D2, D1, D0 | top | Metal3, 0.26 um | x 170.04, 170.52, 171.00, 171.48 |
+| Z | top | Metal3, 0.26 um | x 156.60 |
+| VDD | top | Metal3, 1.1 um | x 173.40 |
+| VSS | top | Metal3, 1.1 um | x 174.84 |
+| IREF | bottom | Metal3, 0.26 um | x 165.24 |
+| AG | left | Metal3, 20 um | y 176.40 |
+| IIN | left | TopMetal1, 3 um | y 109.00 |
+| VIN | left | Metal5, 10 um | y 64.00 |
+
+VIN's pin in the LEF spans C1's bottom plate at the wire's height (138.2 by 10 um), since Magic writes
+the metal under the label. VDD and VSS carry at most about 150 uA (fast_hot, code 15), 0.58 mA/um on
+the core's 0.26 um Metal3 trunks, against the kit's 2 mA/um for Metal3 (average DC, sg13g2_tech.lef).
+
+Capacitance on the sensitive nets, counted to ground and to every other net, from the parasitics bench
+(`signoff sim signoff/sylvect.toml parasitics --corner tt`, 2026-12-24, layout of commit 81d7c31), on
+the extracted core and on the extracted macro. The kit's cap_cmim and rppd are devices in both
+netlists and are not counted.
+
+| Net | Extracted core | Extracted macro | Added by the macro's wiring |
+|---|---|---|---|
+| Y (IIN) | 463.5 fF | 506.0 fF | 42.4 fF |
+| X | 571.6 fF | 618.0 fF | 46.4 fF |
+| N2 | 173.2 fF | 173.7 fF | 0.5 fF |
+| Z | 105.7 fF | 124.1 fF | 18.4 fF |
+| VIN | (not in the core) | 131.6 fF | |
+| AGI | (not in the core) | 327.8 fF | |
+
+The project holds what the macro adds at Y and at X to 100 fF each (own rows macro_wiring_y and
+macro_wiring_x, in every CI run). Z's share includes the ZSENSE tie and the wire to the top edge. The
+AG return is a star at RAG's inner pad (AGI): the core's AG trunk, R2 and C2 each return on a wire of
+their own, so no wire resistance lies in both M1's source and the C2 and R2 return. The capacitance
+that a user may add on IIN and on Z is in the operating conditions below.
+
 ## Operating conditions
 
 Coverage, f0 at or below 1.45 MHz at code 0 and at or above 1.55 MHz at code 15, is what the
 conditions below protect. Its worst corners are fast_cold at code 0 and slow_hot at code 15. There the
-conditions bench (bench/conditions.sp, in `make datasheet` of 2026-12-24, commit 33018a6, extracted)
-moves one condition at a time from the nominal one and finds f0 on a fine grid. Each range is given
-twice: where the nominal f0 stays within the limit, and where it still does after the mismatch term of
-the coverage rows (mean plus 3 sigma of 30 samples less nominal, 11.5 kHz at code 0, fast_cold, and
-11.2 kHz at code 15, slow_hot) is taken off. Edges are interpolated between the bench's points.
+conditions bench (bench/conditions.sp, in `make datasheet` of 2026-12-24 22:33 UTC, commit 81d7c31,
+extracted) moves one condition at a time from the nominal one and finds f0 on a fine grid. Each range
+is given twice: where the nominal f0 stays within the limit, and where it still does after the mismatch
+term of the coverage rows (mean plus 3 sigma of 30 samples less the tune bench's nominal f0, in the CI
+run of commit bc685af: 10.4 kHz at code 0, fast_cold, and 9.4 kHz at code 15, slow_hot) is taken off.
+Edges are interpolated between the bench's points.
 
 | Condition | Nominal | Range, nominal f0 | Range with mismatch | Bound set by |
 |---|---|---|---|---|
 | Supply VDD | 3.3 V | 3.0 to 3.6 V | 3.0 to 3.6 V | every row at five corners |
 | Temperature | 27 C | -40 to 85 C | -40 to 85 C | every row at five corners |
-| IREF error, PTAT share | 0 | -3.8 to +4.5 % | -2.5 to +2.9 % | code 15, slow_hot (low); code 0, fast_cold (high) |
-| AG offset from VDD/2 | 0 | at least -100 to +100 mV | at least -100 to +100 mV | f0 moves by 0.13 % or less over the swept range |
-| AG source impedance | 10 Ohm | 0 to 98 Ohm | 0 to 67 Ohm | code 0, fast_cold |
-| Z load capacitance to AG | 2 pF | 1.02 to at least 3 pF | 1.38 to at least 3 pF | code 15, slow_hot (low) |
-| Z load resistance to AG | 20 kOhm | at least 10 to 100 kOhm | 11.1 to at least 100 kOhm | code 15, slow_hot (low) |
+| IREF error, PTAT share | 0 | -3.8 to +4.7 % | -2.7 to +3.2 % | code 15, slow_hot (low); code 0, fast_cold (high) |
+| AG offset from VDD/2 | 0 | at least -100 to +100 mV | at least -100 to +100 mV | f0 moves by 0.07 % or less over the swept range |
+| AG source impedance | 10 Ohm | 0 to 101 Ohm | 0 to 74 Ohm | code 0, fast_cold |
+| Z load capacitance to AG | 2 pF | 1.02 to at least 3 pF | 1.32 to at least 3 pF | code 15, slow_hot (low) |
+| Z load resistance to AG | 20 kOhm | at least 10 to 100 kOhm | 10.5 to at least 100 kOhm | code 15, slow_hot (low) |
+| Capacitance on IIN to AG, beyond the macro's own | 0 | 0 to 950 fF | 0 to 670 fF | code 15, slow_hot |
 | VIN source | 50 Ohm | | | every row bench |
 | IIN source | 1 MOhm | | | every row bench |
 
 "At least" marks an end of the swept range at which coverage still held. The AG source impedance is
 that of the source outside the pin, in series with the filter's own RAG. f0 rises with it, by about
-0.2 % per 10 Ohm at code 0, fast_cold, and 0.7 % per 10 Ohm at code 15, slow_hot. At code 15,
-slow_hot, a 0 Ohm source gives 1.5713 MHz, 10 kHz clear of the limit with mismatch taken off.
+0.24 % per 10 Ohm at code 0, fast_cold, and 0.70 % per 10 Ohm at code 15, slow_hot. At code 15,
+slow_hot, a 0 Ohm source gives 1.5712 MHz, 11.8 kHz clear of the limit with mismatch taken off.
 
-The AG source must also sink the current that leaves the pin. The tune bench of the same run reads
-23.0 uA at code 15, fast_hot (19.1 uA at tt, 22.7 uA at slow_hot), and it grows with IREF, so the source
-should sink 25 uA.
+IIN is the Y node, so whatever the LP source, its wiring or a receiver's route hangs on it adds to C1
+and lowers f0, by 0.22 % per 100 fF at code 15, slow_hot (0.28 % at code 0, fast_cold, where it helps
+coverage). The macro's own wiring (Layout and pins) is already in the figures above; the 670 fF are what
+a user may add with coverage kept. Z's load capacitance raises f0 through the buffer's response and
+may lie between 1.32 pF and at least 3 pF.
+
+The AG source must also sink the current that leaves the pin. The tune bench of the same `make
+datasheet` reads 23.0 uA at code 15, fast_hot (19.1 uA at tt, 22.7 uA at slow_hot), and it grows with
+IREF, so the source should sink 25 uA.
 
 ## Electrical characteristics
 
 <!-- begin characteristics, written by doc/characteristics.tcl -->
-Written by doc/characteristics.tcl from the CI run of 2026-12-24 (bash .ci/run on a clean clone of commit ee29408). Min and max are over the corners and samples of
+Written by doc/characteristics.tcl from the CI run of 2026-12-24 (bash .ci/run on a clean clone of commit bc685af). Min and max are over the corners and samples of
 each row, typ is the tt figure (none for a row of mismatch samples), and the view is the netlist that
 was simulated.
 
 | Row | Limit | Min | Typ | Max | Unit | Worst at | View | Status |
 |---|---|---|---|---|---|---|---|---|
-| BP f0 at code 0 | at most 1.45 | 1.033 | 1.2011 | 1.4187 | MHz | fast_cold | extracted | met |
-| BP f0 at code 15 | at least 1.55 | 1.5824 | 1.851 | 2.2007 | MHz | slow_hot | extracted | met |
-| largest f0 step between adjacent codes, as a share of the lower code's f0 | at most 5 | 4.2606 | 4.2895 | 4.2895 | % | tt | extracted | met |
+| BP f0 at code 0 | at most 1.45 | 1.0323 | 1.2001 | 1.4173 | MHz | fast_cold | extracted | met |
+| BP f0 at code 15 | at least 1.55 | 1.5824 | 1.8508 | 2.2003 | MHz | slow_hot | extracted | met |
+| largest f0 step between adjacent codes, as a share of the lower code's f0 | at most 5 | 4.2625 | 4.2921 | 4.2921 | % | tt | extracted | met |
 | adjacent-code pairs whose f0 does not rise | at most 0 | 0 | 0 | 0 |  | tt | extracted | met |
-| f0 at code 15 over f0 at code 0 | at least 1.4 | 1.5411 | 1.5411 | 1.5411 |  | tt | extracted | met (stretch) |
-| sigma(f0)/f0 at code 8, mismatch run at typical | at most 0.02 | 0.0015484 |  | 0.0015484 |  | tt, sigma/mean of 30 samples | extracted | met |
-| untrimmed Z DC offset from AG, mean plus and minus 3 sigma, at code 15 | at least -20, at most 20 | -2.2638 |  | 7.1718 | mV | tt, 3sigma of 30 samples | extracted | met |
-| Z buffer loop phase margin with the Z load | at least 50 | 60.517 | 63.277 | 65.331 | deg | fast_cold | extracted | met |
-| time from the end of a 10 us supply ramp until Z stays within 1 mV of its final value | at most 50 | 0.88638 | 1.0781 | 1.3124 | us | slow_hot | extracted | met |
-| BP THD at f0 with 20 mVpp input, worst of codes 0, 8 and 15 | at most 3 | 1.3091 | 1.7031 | 2.4052 | % | fast_cold | extracted | met |
-| LP THD at f0 with 2 uApp input, worst of codes 0, 8 and 15 | at most 2 | 0.94622 | 1.1639 | 1.5442 | % | fast_cold | extracted | met (stretch) |
+| f0 at code 15 over f0 at code 0 | at least 1.4 | 1.5422 | 1.5422 | 1.5422 |  | tt | extracted | met (stretch) |
+| sigma(f0)/f0 at code 8, mismatch run at typical | at most 0.02 | 0.002042 |  | 0.002042 |  | tt, sigma/mean of 30 samples | extracted | met |
+| untrimmed Z DC offset from AG, mean plus and minus 3 sigma, at code 15 | at least -20, at most 20 | -2.4345 |  | 6.7856 | mV | tt, 3sigma of 30 samples | extracted | met |
+| Z buffer loop phase margin with the Z load | at least 50 | 60.517 | 63.276 | 65.331 | deg | fast_cold | extracted | met |
+| time from the end of a 10 us supply ramp until Z stays within 1 mV of its final value | at most 50 | 0.88768 | 1.0802 | 1.3143 | us | slow_hot | extracted | met |
+| BP THD at f0 with 20 mVpp input, worst of codes 0, 8 and 15 | at most 3 | 1.307 | 1.7003 | 2.4012 | % | fast_cold | extracted | met |
+| LP THD at f0 with 2 uApp input, worst of codes 0, 8 and 15 | at most 2 | 0.94612 | 1.1638 | 1.5442 | % | fast_cold | extracted | met (stretch) |
 | power drawn from the supply, AG and reference sources at code 15 | at most 500 | 410.58 | 410.58 | 410.58 | uW | tt | extracted | met |
-| whole filter in a transient, code 8: BP output at f0 over the larger of those at f0/10 and 10 f0 | at least 6 | 10.227 | 10.501 | 10.775 | dB | slow_hot | extracted | met |
-| whole filter in a transient, code 8: LP output at f0/10 over that at 10 f0 | at least 30 | 47.348 | 47.348 | 47.348 | dB | tt | extracted | met |
-| largest difference between the Verilog-A model's BP f0 and the transistor f0 over the 16 codes | at most 3 | 1.2714 | 1.5987 | 1.8562 | % | slow_cold | model against extracted | met |
-| largest step of the Verilog-A model's f0 between adjacent codes, as a share of the lower code's f0 | at most 5 | 4.2357 | 4.2357 | 4.2357 | % | tt | extracted | met |
+| whole filter in a transient, code 8: BP output at f0 over the larger of those at f0/10 and 10 f0 | at least 6 | 10.22 | 10.494 | 10.768 | dB | slow_hot | extracted | met |
+| whole filter in a transient, code 8: LP output at f0/10 over that at 10 f0 | at least 30 | 47.367 | 47.367 | 47.367 | dB | tt | extracted | met |
+| largest difference between the Verilog-A model's BP f0 and the transistor f0 over the 16 codes | at most 3 | 1.2604 | 1.588 | 1.8519 | % | slow_cold | model against extracted | met |
+| largest step of the Verilog-A model's f0 between adjacent codes, as a share of the lower code's f0 | at most 5 | 4.237 | 4.237 | 4.237 | % | tt | extracted | met |
 | adjacent-code pairs whose model f0 does not rise | at most 0 | 0 | 0 | 0 |  | tt | extracted | met |
-| BP f0 at code 0, mean plus 3 sigma of 30 mismatch samples at fast_cold | at most 1.45 | 1.4084 |  | 1.4268 | MHz | fast_cold, 3sigma of 30 samples | extracted | met |
-| BP f0 at code 15, mean minus 3 sigma of 30 mismatch samples at slow_hot | at least 1.55 | 1.5746 |  | 1.5879 | MHz | slow_hot, 3sigma of 30 samples | extracted | met |
-| VDD current with IREF off, averaged over the last 5 us of a 50 us off time | at most 1 | 0.078478 | 0.1078 | 0.14009 | uA | fast_hot | extracted | met |
-| magnitude of the AG source current with IREF off, averaged as powerdown_vdd | at most 1 | 0.028983 | 0.042042 | 0.053264 | uA | fast_hot | extracted | met |
-| magnitude of Z less AG with IREF off and Z loaded by 2 pF and 20 kOhm to AG | at most 50 | 0.21405 | 0.2881 | 0.3524 | mV | slow_hot | extracted | met |
-| time from the start of IREF's return until Z stays within 1 mV of its operating level | at most 20 | 2.9406 | 3.1464 | 3.46 | us | slow_hot | extracted | met |
+| BP f0 at code 0, mean plus 3 sigma of 30 mismatch samples at fast_cold | at most 1.45 | 1.4055 |  | 1.4277 | MHz | fast_cold, 3sigma of 30 samples | extracted | met |
+| BP f0 at code 15, mean minus 3 sigma of 30 mismatch samples at slow_hot | at least 1.55 | 1.573 |  | 1.5899 | MHz | slow_hot, 3sigma of 30 samples | extracted | met |
+| VDD current with IREF off, averaged over the last 5 us of a 50 us off time | at most 1 | 0.078492 | 0.10782 | 0.14016 | uA | fast_hot | extracted | met |
+| magnitude of the AG source current with IREF off, averaged as powerdown_vdd | at most 1 | 0.028989 | 0.042051 | 0.053291 | uA | fast_hot | extracted | met |
+| magnitude of Z less AG with IREF off and Z loaded by 2 pF and 20 kOhm to AG | at most 50 | 0.21411 | 0.28818 | 0.35249 | mV | slow_hot | extracted | met |
+| time from the start of IREF's return until Z stays within 1 mV of its operating level | at most 20 | 2.9436 | 3.1487 | 3.4619 | us | slow_hot | extracted | met |
+| capacitance at Y in the extracted macro less that in the extracted core | at most 100 | 42.433 | 42.433 | 42.433 | fF | tt | extracted | met |
+| capacitance at X in the extracted macro less that in the extracted core | at most 100 | 46.366 | 46.366 | 46.366 | fF | tt | extracted | met |
 
 ### f0 for every code
 
@@ -133,37 +194,37 @@ BP f0 in MHz from the tune bench of the same run, extracted.
 
 | Code | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| 0 | 1.2011 | 1.0451 | 1.3998 | 1.0330 | 1.4187 |
-| 1 | 1.2526 | 1.0898 | 1.4597 | 1.0770 | 1.4795 |
-| 2 | 1.3015 | 1.1320 | 1.5166 | 1.1187 | 1.5377 |
-| 3 | 1.3502 | 1.1740 | 1.5741 | 1.1605 | 1.5960 |
-| 4 | 1.3950 | 1.2128 | 1.6262 | 1.1985 | 1.6491 |
-| 5 | 1.4366 | 1.2490 | 1.6745 | 1.2343 | 1.6979 |
-| 6 | 1.4849 | 1.2899 | 1.7321 | 1.2750 | 1.7569 |
-| 7 | 1.5273 | 1.3265 | 1.7817 | 1.3109 | 1.8075 |
-| 8 | 1.5738 | 1.3660 | 1.8375 | 1.3497 | 1.8641 |
-| 9 | 1.6114 | 1.3987 | 1.8806 | 1.3820 | 1.9081 |
-| 10 | 1.6442 | 1.4271 | 1.9186 | 1.4101 | 1.9469 |
-| 11 | 1.6845 | 1.4617 | 1.9658 | 1.4443 | 1.9950 |
-| 12 | 1.7340 | 1.5025 | 2.0278 | 1.4846 | 2.0587 |
-| 13 | 1.7670 | 1.5313 | 2.0651 | 1.5128 | 2.0968 |
-| 14 | 1.8107 | 1.5677 | 2.1187 | 1.5486 | 2.1519 |
-| 15 | 1.8510 | 1.6020 | 2.1662 | 1.5824 | 2.2007 |
+| 0 | 1.2001 | 1.0444 | 1.3984 | 1.0323 | 1.4173 |
+| 1 | 1.2516 | 1.0891 | 1.4583 | 1.0763 | 1.4781 |
+| 2 | 1.3005 | 1.1313 | 1.5152 | 1.1180 | 1.5363 |
+| 3 | 1.3492 | 1.1733 | 1.5728 | 1.1598 | 1.5946 |
+| 4 | 1.3941 | 1.2121 | 1.6248 | 1.1979 | 1.6477 |
+| 5 | 1.4357 | 1.2483 | 1.6732 | 1.2337 | 1.6966 |
+| 6 | 1.4840 | 1.2893 | 1.7309 | 1.2744 | 1.7556 |
+| 7 | 1.5265 | 1.3259 | 1.7805 | 1.3104 | 1.8063 |
+| 8 | 1.5731 | 1.3655 | 1.8364 | 1.3492 | 1.8629 |
+| 9 | 1.6107 | 1.3982 | 1.8796 | 1.3816 | 1.9070 |
+| 10 | 1.6435 | 1.4267 | 1.9176 | 1.4097 | 1.9459 |
+| 11 | 1.6839 | 1.4613 | 1.9650 | 1.4439 | 1.9941 |
+| 12 | 1.7335 | 1.5022 | 2.0271 | 1.4843 | 2.0579 |
+| 13 | 1.7666 | 1.5311 | 2.0645 | 1.5127 | 2.0961 |
+| 14 | 1.8104 | 1.5676 | 2.1183 | 1.5485 | 2.1514 |
+| 15 | 1.8508 | 1.6019 | 2.1659 | 1.5824 | 2.2003 |
 
 <!-- end characteristics -->
 
 ## Response
 
 Q and the BP peak gain (VIN to Z, at f0) come from the -3 dB points of the BP response. Responses bench
-(bench/responses.sp) in `make datasheet` of 2026-12-24 (commit 33018a6), extracted:
+(bench/responses.sp) in `make datasheet` of 2026-12-24 22:33 UTC (commit 81d7c31), extracted:
 
 | Corner | f0, codes 0 / 8 / 15 (MHz) | Q, codes 0 / 8 / 15 | Peak gain, codes 0 / 8 / 15 (dB) |
 |---|---|---|---|
-| tt | 1.2008 / 1.5733 / 1.8504 | 0.410 / 0.355 / 0.333 | -4.78 / -4.07 / -3.82 |
-| slow_cold | 1.0449 / 1.3655 / 1.6014 | 0.398 / 0.343 / 0.320 | -4.66 / -4.01 / -3.77 |
-| fast_hot | 1.3992 / 1.8368 / 2.1655 | 0.424 / 0.371 / 0.351 | -4.92 / -4.16 / -3.88 |
-| slow_hot | 1.0326 / 1.3494 / 1.5821 | 0.395 / 0.341 / 0.318 | -4.64 / -4.00 / -3.77 |
-| fast_cold | 1.4183 / 1.8636 / 2.2001 | 0.426 / 0.373 / 0.352 | -4.93 / -4.15 / -3.86 |
+| tt | 1.1999 / 1.5725 / 1.8502 | 0.409 / 0.355 / 0.333 | -4.80 / -4.09 / -3.84 |
+| slow_cold | 1.0442 / 1.3650 / 1.6014 | 0.397 / 0.342 / 0.319 | -4.68 / -4.03 / -3.79 |
+| fast_hot | 1.3979 / 1.8358 / 2.1652 | 0.423 / 0.370 / 0.350 | -4.94 / -4.18 / -3.89 |
+| slow_hot | 1.0319 / 1.3490 / 1.5821 | 0.395 / 0.340 / 0.317 | -4.66 / -4.02 / -3.79 |
+| fast_cold | 1.4169 / 1.8625 / 2.1997 | 0.426 / 0.373 / 0.352 | -4.94 / -4.17 / -3.88 |
 
 The responses bench finds f0 on a finer grid than the tune bench, so its f0 differs from the tune rows by
 less than 0.1 %. The plots show the BP (VIN to Z) and LP (IIN to Z) responses at tt and f0 against the
@@ -177,15 +238,15 @@ code at the five corners.
 
 Output noise at Z from .noise on the whole filter, with VIN at rest behind its 50 Ohm source: the
 spectral density at f0 and the noise integrated from f0/10 to 10 f0. Noise bench (bench/noise.sp) in
-`make datasheet` of 2026-12-24 (commit 33018a6), extracted:
+`make datasheet` of 2026-12-24 22:33 UTC (commit 81d7c31), extracted:
 
 | Corner | Density at f0, codes 0 / 8 / 15 (nV/rtHz) | Integrated, codes 0 / 8 / 15 (uV rms) | BP gain at f0, codes 0 / 8 / 15 |
 |---|---|---|---|
-| tt | 30.9 / 30.4 / 30.1 | 104 / 117 / 124 | 0.577 / 0.626 / 0.644 |
-| slow_cold | 27.2 / 26.7 / 26.5 | 85 / 95 / 101 | 0.585 / 0.630 / 0.648 |
-| fast_hot | 33.8 / 33.3 / 33.1 | 126 / 140 / 146 | 0.568 / 0.620 / 0.640 |
-| slow_hot | 34.8 / 34.2 / 33.9 | 108 / 121 / 128 | 0.586 / 0.631 / 0.648 |
-| fast_cold | 26.4 / 26.0 / 25.8 | 99 / 111 / 116 | 0.567 / 0.620 / 0.641 |
+| tt | 30.9 / 30.4 / 30.1 | 104 / 117 / 123 | 0.576 / 0.624 / 0.643 |
+| slow_cold | 27.2 / 26.7 / 26.5 | 85 / 95 / 101 | 0.584 / 0.629 / 0.646 |
+| fast_hot | 33.8 / 33.3 / 33.1 | 126 / 140 / 146 | 0.566 / 0.618 / 0.639 |
+| slow_hot | 34.8 / 34.2 / 33.9 | 108 / 121 / 128 | 0.585 / 0.630 / 0.646 |
+| fast_cold | 26.4 / 26.0 / 25.8 | 99 / 111 / 116 | 0.566 / 0.619 / 0.640 |
 
 Dynamic range is the output at the input that gives 3 % BP THD on the model (Linearity, below) over the
 integrated output noise above, both in rms at Z:
@@ -193,32 +254,31 @@ integrated output noise above, both in rms at Z:
 | Corner | Code 0 | Code 8 | Code 15 |
 |---|---|---|---|
 | tt | 37.0 dB (36.4 mVpp in) | 40.0 dB (53.1 mVpp in) | 41.4 dB (63.8 mVpp in) |
-| slow_cold | 37.5 dB (30.6 mVpp in) | 40.4 dB (45.1 mVpp in) | 41.9 dB (54.9 mVpp in) |
+| slow_cold | 37.4 dB (30.6 mVpp in) | 40.4 dB (45.1 mVpp in) | 41.9 dB (54.9 mVpp in) |
 | fast_hot | 36.1 dB (40.1 mVpp in) | 39.1 dB (57.6 mVpp in) | 40.5 dB (68.1 mVpp in) |
 | slow_hot | 39.2 dB (47.5 mVpp in) | 42.3 dB (70.2 mVpp in) | 43.7 dB (85.2 mVpp in) |
 | fast_cold | 34.3 dB (25.8 mVpp in) | 37.2 dB (36.8 mVpp in) | 38.6 dB (43.6 mVpp in) |
 
 The noise is integrated from f0/10 to 10 f0, wider than a receiver's channel, which sees less of it.
-The noise bench was run again at tt on the core with the power-down detector drawn (`signoff sim
-signoff/sylvect.toml noise --corner tt`, commit ccc6e07, extracted). It reads 30.9 / 30.4 / 30.1
-nV/rtHz at f0 and 104 / 117 / 123 uV rms integrated at codes 0 / 8 / 15, the same as the table above to
-within its rounding.
+The 3 % inputs come from the model sweeps of `make sweeps` (Linearity, below), fitted to the extracted
+core before the macro was drawn.
 
 ## Supply rejection
 
 PSRR is the gain from VIN to Z over the gain from VDD to Z, both at the same frequency, with the code
 pins following VDD as they would from logic on the same supply. PSRR bench (bench/psrr.sp) in `make
-datasheet` of 2026-12-24 (commit 33018a6), extracted, in dB:
+datasheet` of 2026-12-24 22:33 UTC (commit 81d7c31), extracted, in dB:
 
 | Corner | 100 kHz, code 0 | 100 kHz, code 8 | 100 kHz, code 15 | f0, code 0 | f0, code 8 | f0, code 15 |
 |---|---|---|---|---|---|---|
-| tt | 27.9 | 26.1 | 19.9 | 26.1 | 26.1 | 25.9 |
-| slow_cold | 28.4 | 26.3 | 20.3 | 26.8 | 26.8 | 26.5 |
-| fast_hot | 27.3 | 26.0 | 19.6 | 25.3 | 25.3 | 25.2 |
-| slow_hot | 28.5 | 26.8 | 20.7 | 27.0 | 26.9 | 26.6 |
-| fast_cold | 27.1 | 25.4 | 19.3 | 25.1 | 25.2 | 25.1 |
+| tt | 27.9 | 26.1 | 20.0 | 26.2 | 26.2 | 26.1 |
+| slow_cold | 28.4 | 26.3 | 20.3 | 26.9 | 26.9 | 26.6 |
+| fast_hot | 27.3 | 26.0 | 19.7 | 25.4 | 25.4 | 25.3 |
+| slow_hot | 28.5 | 26.8 | 20.7 | 27.0 | 27.0 | 26.7 |
+| fast_cold | 27.1 | 25.4 | 19.3 | 25.2 | 25.3 | 25.2 |
+supply gain at f0 range -31.697 -29.115 100k code15 -39.718 -37.226
 
-At f0 the supply reaches Z at -31.6 to -29.0 dB, so 10 mV of ripple near f0 gives about 0.3 mV at Z. At
+At f0 the supply reaches Z at -31.7 to -29.1 dB, so 10 mV of ripple near f0 gives about 0.3 mV at Z. At
 100 kHz, code 15, the BP gain is about -18 dB and the supply gain -37 to -40 dB, so PSRR there falls to
 about 20 dB.
 
@@ -226,7 +286,7 @@ about 20 dB.
 
 Power is that drawn from the supply, which also feeds the reference source, plus any power the AG source
 delivers (none here: AG sinks the core's current). Power bench (bench/power.sp), `signoff sim
-signoff/sylvect.toml power --corner tt,slow_cold,fast_hot,slow_hot,fast_cold` at commit ee29408,
+signoff/sylvect.toml power --corner tt,slow_cold,fast_hot,slow_hot,fast_cold` at commit 8254850,
 extracted, in uW:
 
 | Corner | Code 0 | Code 15 |
@@ -238,8 +298,8 @@ extracted, in uW:
 | fast_cold | 289 | 351 |
 
 The specification's limit of 500 uW applies at tt. The supply current scales with VDD and with the PTAT
-reference, so fast_hot (3.6 V, 85 C) draws the most. The power-down detector's leak adds about 1.5 uW at
-tt (409 uW at code 15 before it, commit 33018a6).
+reference, so fast_hot (3.6 V, 85 C) draws the most. The macro's wiring leaves the power as it was on the
+extracted core (commit ee29408), to the rounding of this table.
 
 ## Start-up and power-down
 
@@ -269,22 +329,22 @@ each the worse of codes 0 and 15, and the specification's start-up row (at most 
 Min, typ and max of these rows are in the electrical characteristics above, and every corner below.
 
 <!-- begin power-down, written by doc/characteristics.tcl -->
-Written by doc/characteristics.tcl from the CI run of 2026-12-24 (bash .ci/run on a clean clone of commit ee29408), extracted. Each cell gives code 0 / code 15.
+Written by doc/characteristics.tcl from the CI run of 2026-12-24 (bash .ci/run on a clean clone of commit bc685af), extracted. Each cell gives code 0 / code 15.
 
 | Corner | VDD current off (uA) | AG current off (uA) | Z - AG off (mV) | Wake-up to 1 mV (us) | HOLD falls (us) | Start-up to 1 mV (us) |
 |---|---|---|---|---|---|---|
 | tt | 0.075 / 0.108 | 0.027 / 0.042 | +0.29 / +0.29 | 2.82 / 3.15 | 13.8 / 13.8 | 1.05 / 1.08 |
 | slow_cold | 0.055 / 0.078 | 0.018 / 0.029 | +0.21 / +0.21 | 2.93 / 3.39 | 16.5 / 16.5 | 1.28 / 1.29 |
-| fast_hot | 0.097 / 0.140 | 0.033 / 0.053 | +0.31 / +0.31 | 2.74 / 2.98 | 12.0 / 12.0 | 0.86 / 0.90 |
-| slow_hot | 0.093 / 0.134 | 0.032 / 0.051 | +0.35 / +0.35 | 3.06 / 3.46 | 12.3 / 12.3 | 1.30 / 1.31 |
+| fast_hot | 0.097 / 0.140 | 0.033 / 0.053 | +0.31 / +0.31 | 2.74 / 2.98 | 12.0 / 12.0 | 0.86 / 0.91 |
+| slow_hot | 0.093 / 0.134 | 0.032 / 0.051 | +0.35 / +0.35 | 3.05 / 3.46 | 12.3 / 12.3 | 1.31 / 1.31 |
 | fast_cold | 0.057 / 0.082 | 0.021 / 0.033 | +0.22 / +0.22 | 2.65 / 2.94 | 15.9 / 15.9 | 0.84 / 0.89 |
 
 <!-- end power-down -->
 
 The current into the code pins with IREF off is 3 pA or less at every corner (pins_off figures of the
 power-down bench in the same CI run). The plot is the startup_wave bench at tt
-and code 15 (`signoff sim signoff/sylvect.toml startup_wave --corner tt`, commit ccc6e07, extracted),
-which settles 1.1 us after the end of the ramp.
+and code 15 (in `make datasheet` of 2026-12-24 22:33 UTC, commit 81d7c31, extracted), which settles
+1.1 us after the end of the ramp.
 
 ![Start-up](img/startup.png)
 
@@ -293,15 +353,15 @@ which settles 1.1 us after the end of the ramp.
 The code pins were driven through 1 kOhm with 2 ns edges, with the filter idle (no input) and Z loaded
 by 2 pF and 20 kOhm. The glitch is the largest excursion of Z from its new settled level, and the
 settling time runs from the pin edge until Z stays within 1 mV of that level. The steps are held 60 us
-each way. Code-step bench (bench/code_step.sp) in `make datasheet` of 2026-12-24 (commit 33018a6),
-extracted:
+each way. Code-step bench (bench/code_step.sp) in `make datasheet` of 2026-12-24 22:33 UTC (commit
+81d7c31), extracted:
 
 | Step | Glitch, tt | Settling, tt | Glitch, slow_cold | Settling, slow_cold |
 |---|---|---|---|---|
 | 0 to 15 | -17.1 mV | 23.1 us | -16.4 mV | 26.0 us |
-| 15 to 0 | +6.4 mV | 0.55 us | +5.2 mV | 0.60 us |
-| 7 to 8 | +4.6 mV | 0.45 us | -4.0 mV | 0.37 us |
-| 8 to 7 | -8.2 mV | 0.98 us | -7.6 mV | 1.04 us |
+| 15 to 0 | +6.9 mV | 0.55 us | +5.5 mV | 0.61 us |
+| 7 to 8 | -7.0 mV | 0.45 us | -6.3 mV | 0.37 us |
+| 8 to 7 | +8.0 mV | 0.99 us | +6.9 mV | 1.05 us |
 
 The step from 0 to 15 is the slow one. The PMOS units that it switches on pull their gate line down by
 about 25 mV, and the line recovers through the long channel that isolates it from its diode, with a time
@@ -311,14 +371,14 @@ loop that steps one code at a time sees the one-LSB figures.
 
 ## Linearity
 
-BP THD at f0 is a row of the specification (at most 3 % at 20 mVpp, on the extracted core at every
+BP THD at f0 is a row of the specification (at most 3 % at 20 mVpp, on the extracted macro at every
 corner, in the electrical characteristics above). The long sweeps run the model, fitted to the extracted
 core at each corner, from 5 to 100 mVpp at VIN and from 0.5 to 5 uApp at IIN, at codes 0, 8 and 15.
 Their tables, with the input at which THD reaches 3 %, are in [sweeps.rst](sweeps.rst), from `make
 sweeps` of 2026-12-24 06:36 UTC (commit 33018a6). THD grows about in proportion to the input, as the
 second harmonic of the common gate's exponential law does, and is highest at code 0 and fast_cold, where
 3 % is reached at 25.8 mVpp (BP) and 4.0 uApp (LP). One point of each sweep was also run on the
-extracted core at code 8, tt: BP at 20 mVpp reads 1.12 % on the model and 1.38 % on the transistors,
+extracted core (before the macro was drawn) at code 8, tt: BP at 20 mVpp reads 1.12 % on the model and 1.38 % on the transistors,
 and LP at 2 uApp 0.59 % and 0.72 %. The model reads about a fifth low at that point, so the 3 % inputs
 above, and the dynamic range taken from them, may be optimistic by up to that much.
 
@@ -343,9 +403,9 @@ the model and on the transistors in the same filter. A deck that loads the OSDI 
 control section) and includes vcii.spice in place of the extracted core simulates the filter on the
 model.
 
-In the CI run of 2026-12-24 (bash .ci/run on a clean clone of commit ee29408), the specification's model
+In the CI run of 2026-12-24 (bash .ci/run on a clean clone of commit bc685af), the specification's model
 row (model_f0, the largest |model - transistor| / transistor f0 over the 16 codes, at most 3 %) reads
-1.60 % at tt and 1.27 to 1.86 % over the five corners, largest at slow_cold, and the worst code is 12 at
+1.59 % at tt and 1.26 to 1.85 % over the five corners, on the extracted core, largest at slow_cold, and the worst code is 12 at
 every corner. The model's BP phase at f0 lags the transistors' by 2.0 to 2.5 degrees at codes 0 and 15.
 The model's own tuning is held at tt as well: its largest step between adjacent codes reads 4.24 %
 (model_tuning_step, at most 5 %) and its f0 rises at every code (model_tuning_monotonic). With one unit
@@ -356,7 +416,7 @@ model_reversals of the table below are those figures.
 The parameters at each corner:
 
 <!-- begin model parameters, written by doc/characteristics.tcl -->
-Written by doc/characteristics.tcl from the CI run of 2026-12-24 (bash .ci/run on a clean clone of commit ee29408), fitted by its model bench (bench/model.tcl) at each
+Written by doc/characteristics.tcl from the CI run of 2026-12-24 (bash .ci/run on a clean clone of commit bc685af), fitted by its model bench (bench/model.tcl) at each
 corner.
 
 | Parameter | tt | slow_cold | fast_hot | slow_hot | fast_cold |
@@ -434,13 +494,13 @@ corner.
 | qalpha | 0.81654 | 0.77843 | 0.86397 | 0.77079 | 0.87694 |
 | rz_ohm | 20.402 | 21.944 | 19.434 | 22.11 | 19.209 |
 | riref_kohm | 90.963 | 122.55 | 72.452 | 81.79 | 108.75 |
-| bp_phase_code0_transistor_deg | -190.89 | -190.04 | -192.12 | -190.03 | -192.17 |
-| bp_phase_code0_model_deg | -193.01 | -192.05 | -194.41 | -192.06 | -194.43 |
-| bp_phase_code15_transistor_deg | -197.64 | -196.09 | -199.82 | -196.06 | -199.94 |
-| bp_phase_code15_model_deg | -199.97 | -198.32 | -202.34 | -198.36 | -202.38 |
+| bp_phase_code0_transistor_deg | -190.9 | -190.05 | -192.13 | -190.04 | -192.18 |
+| bp_phase_code0_model_deg | -193.03 | -192.06 | -194.43 | -192.07 | -194.44 |
+| bp_phase_code15_transistor_deg | -197.65 | -196.11 | -199.84 | -196.07 | -199.96 |
+| bp_phase_code15_model_deg | -199.99 | -198.34 | -202.37 | -198.38 | -202.41 |
 | worst_code | 12 | 12 | 12 | 12 | 12 |
-| f0_error_pct | 1.5987 | 1.8562 | 1.2714 | 1.7796 | 1.3717 |
-| model_step_max_pct | 4.2357 | 4.2013 | 4.2523 | 4.2224 | 4.2725 |
+| f0_error_pct | 1.588 | 1.8519 | 1.2604 | 1.7753 | 1.3675 |
+| model_step_max_pct | 4.237 | 4.2023 | 4.2534 | 4.2165 | 4.2693 |
 | model_reversals | 0 | 0 | 0 | 0 | 0 |
 
 <!-- end model parameters -->
@@ -451,8 +511,8 @@ corner.
 
 The core is 70,337 um2, drawn by layout/sylvect_core.py (KLayout, Python) from the kit's nmosHV,
 pmosHV and cmim PCells, with its unit arrays in common centroid about their centre units, dummies and
-guard rings. C1, C2, R2 and RAG are kit instances of the top cell, outside the drawn core. The README
-describes the floorplan and gives the extracted wiring capacitance of the sensitive nets.
+guard rings. layout/sylvect.py draws the macro around it (Layout and pins, above). The README describes
+both floorplans.
 
 ## Changes from the reference design
 
@@ -477,7 +537,7 @@ Output Second-Order LP/BP Filter Using VCII" (Safari, Barile, Ferri, Ragnoli and
   Here the loop (PMOS pair, NMOS mirror, PMOS follower) has its own compensation capacitor of 0.49 pF,
   sized for the next stage's 2 pF and 20 kOhm with 60 degrees or more of phase margin at every corner,
   because the BP peak at a Q near 0.35 moves with the buffer's closed-loop response near f0.
-- **f0 placed at five corners.** C1 is trimmed on the extracted core so that the two ends of the
+- **f0 placed at five corners.** C1 is trimmed on the extracted macro so that the two ends of the
   tuning range cover 1.45 to 1.55 MHz at the two worst corners (fast_cold at code 0 and slow_hot at
   code 15) with mismatch, rather than placed by the ideal formula, which leaves out moderate inversion,
   Cy, the node-2 pole, the buffer's response and the layout.
@@ -491,11 +551,11 @@ inverters. A frequency-locked loop that sets the code against a reference clock 
 
 The committed plots were drawn by `gnuplot doc/plots/datasheet.gp`. The responses, f0 and start-up plots
 come from the responses bench at tt, the tune bench at the five corners and the startup_wave bench at tt,
-run into build/datasheet on 2026-12-24 at commit ccc6e07, with the power-down detector drawn. The THD
-plot comes from `make sweeps` of 2026-12-24 at commit 33018a6.
+in `make datasheet` of 2026-12-24 22:33 UTC (commit 81d7c31), on the extracted macro. The THD plot comes
+from `make sweeps` of 2026-12-24 at commit 33018a6, on the model fitted to the extracted core.
 
 | Plot | Made by |
 |---|---|
 | img/bp_lp_response.png, img/f0_code.png, img/startup.png | `make datasheet` (responses, tune and startup_wave benches, then `gnuplot doc/plots/datasheet.gp`) |
 | img/thd_sweep.png | `make sweeps`, then `make datasheet` |
-| layout.png | `make layout-png` |
+| layout.png, macro.png | `make layout-png` |
