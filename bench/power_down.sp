@@ -33,6 +33,8 @@ foreach code 0 15
   meas tran pin_sum avg pin_current from=48u to=53u
   meas tran z_off avg z_from_ag from=48u to=53u
   meas tran error_end find z_error at=113u
+* Z that never leaves 1 mV of its level crosses nowhere, so the measure fails and leaves this value.
+  let last_out = 53u
   meas tran last_out when z_error=1m cross=last
 * HOLD is the detector's signal that shorts the gate-line isolation, so f0 is at its value once it falls.
   let hold = v(xdut.xfilter.xcore.hold)

@@ -23,6 +23,8 @@ foreach code 0 15
   tran 10n 110u 0 100n
   let error = abs(v(z) - $final)
   meas tran error_end find error at=110u
+* Z that never leaves 1 mV of its level crosses nowhere, so the measure fails and leaves this value.
+  let last_out = 10u
   meas tran last_out when error=1m cross=last
   let settle = (last_out - 10u)*1e6
   if error_end gt 1m
