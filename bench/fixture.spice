@@ -3,16 +3,18 @@
 .param tone1=1meg tone2=1meg tone3=1meg
 .param vin1=0 vin2=0 vin3=0 iin1=0 iin2=0 iin3=0
 .param supply_start=1 ag_source=10
-.param iref_stop=1 iref_restart=2
+.param iref_first=1 iref_stop=1 iref_restart=2
 
 * SUPPLY, ANALOG GROUND, PTAT REFERENCE
 * Supply and AG ramp up in 10 us from supply_start. The reference source needs about 0.3 V of headroom,
 * so it follows the ramp as a real one would. It turns off over 1 us at iref_stop and back on over 1 us
-* at iref_restart, both past the end of every run but the power-down bench's.
+* at iref_restart, both past the end of every run but the power-down benches'. With iref_first at 0 it
+* is off from the operating point on, as after a long power-down.
 Vdd vdd 0 dc {vdd} pwl(0 {vdd*supply_start} 10u {vdd})
 Vag agsrc 0 dc {vag} pwl(0 {vag*supply_start} 10u {vag})
 Rag agsrc ag {ag_source}
-Viref_on iref_on 0 dc 1 pwl(0 1 {iref_stop} 1 {iref_stop+1u} 0 {iref_restart} 0 {iref_restart+1u} 1)
+Viref_on iref_on 0 dc {iref_first} pwl(0 {iref_first} {iref_stop} {iref_first} {iref_stop+1u} 0 {iref_restart} 0
++ {iref_restart+1u} 1)
 Biref vdd iref i='v(iref_on)*10u*(temper+273.15)/300.15*(1-exp(-max(v(vdd,iref),0)/0.1))'
 
 * CODE PINS

@@ -143,14 +143,17 @@ proc code_pair {figures template format} {
     return [join $pair " / "]
 }
 set text "Written by doc/characteristics.tcl from $run, extracted. Each cell gives code 0 / code 15.\n\n"
-append text "| Corner | VDD current off (uA) | AG current off (uA) | Z - AG off (mV) | Wake-up to 1 mV (us) | HOLD falls (us) | Start-up to 1 mV (us) |\n"
-append text "|---|---|---|---|---|---|---|\n"
+append text "| Corner | VDD current off (uA) | AG current off (uA) | Z - AG off (mV) | Wake-up to 1 mV (us) | HOLD falls (us) |"
+append text " Wake-up, tone at f0 (us) | Start-up to 1 mV (us) | Start-up, tone at f0 (us) |\n"
+append text "|---|---|---|---|---|---|---|---|---|\n"
 foreach corner $corners {
     set off [log_figures [file join $folder spec power_down $corner run.log]]
     set ramp [log_figures [file join $folder spec startup $corner run.log]]
+    set tone [log_figures [file join $folder spec wake_response $corner run.log]]
     append text "| $corner | [code_pair $off vdd_off_codeCODE_ua %.3f] | [code_pair $off ag_off_codeCODE_ua %.3f]"
     append text " | [code_pair $off z_off_codeCODE_mv %+.2f] | [code_pair $off wake_codeCODE_us %.2f]"
-    append text " | [code_pair $off hold_codeCODE_us %.1f] | [code_pair $ramp settle_codeCODE_us %.2f] |\n"
+    append text " | [code_pair $off hold_codeCODE_us %.1f] | [code_pair $tone back_codeCODE_iref_us %.2f]"
+    append text " | [code_pair $ramp settle_codeCODE_us %.2f] | [code_pair $tone back_codeCODE_supply_us %.2f] |\n"
 }
 set power_down $text
 
