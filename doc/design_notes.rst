@@ -256,6 +256,35 @@ both gate-line isolation channels. The power-down bench (``signoff sim signoff/s
 With the detector drawn, the extracted core reads the same f0 at the coverage corners as before it, to
 within 0.003 % (tune bench at slow_hot and fast_cold, one run each before and after).
 
+The rows wakeup and startup judge Z's DC level, which is back within about 3 us, while f0 at code 15
+waits on HOLD. The wake_response bench (``signoff sim signoff/sylvect.toml wake_response --corner C``)
+therefore runs a 20 mVpp tone at the operating f0 into VIN, through IREF's return from IREF off at the
+operating point and through the 10 us supply ramp, at codes 0 and 15. It correlates Z with the tone over
+windows of two periods and compares each window with the final one, 30 us after the event. The own
+rows wakeup_response (at most 20 us, as wakeup) and startup_response (at most 50 us, as the
+specification's start-up row) hold the time until every later window is within 1 % in amplitude and
+0.5 degrees in phase. At tt on the extracted macro (run of 2026-12-25, commit 3ba81a7) code 15 reads
+15.25 us after IREF's return. While HOLD is asserted its phase at f0 sits 0.25 to 0.30 degrees off the
+final value, inside the limit, and HOLD's release moves it by up to 0.53 degrees for about a
+microsecond. Code 0 is back in 5.25 us, and after the supply ramp the codes read 2.75 and 5.75 us.
+In the CI run of 2026-12-25 (commit 3ba81a7) the worst corner is slow_cold, code 15, for both: 17.5 us
+after IREF's return, where HOLD falls at 16.5 us, and 9.25 us after the supply ramp.
+
+- **The first correlation read Z's DC level as a change of the response.** The first run at tt read
+  code 0 back 34.7 us after IREF's return and code 15 never, with its final response moving by 6.6 %
+  and 4.0 degrees over 5 us. Cause: Z's 1.65 V, 300 times the tone, was left in the product with the
+  tone, and the integral's error on it over the simulator's uneven steps changed from window to window.
+  Fix: Z's final DC level, its average over the last window, is taken off first. The deck as it stands
+  then read 5.25 us at code 0 and 15.25 us at code 15.
+- **A 20 ns step ceiling left a quarter of the phase limit as noise.** At 20 ns the settled windows at
+  code 15 scattered by up to 0.25 degrees and the final response moved by 0.15 degrees over 5 us, more
+  than the fifth of the limit that the bench allows, so the wake-up read 100 us (tt, extracted, the
+  same deck run by hand at 20 and at 10 ns). Fix: 10 ns, where both stay within 0.05 degrees.
+- **A settling measure could keep a crossing that was not there.** The power-down and startup decks take
+  the last 1 mV crossing of Z with ``cross=last``. When Z never leaves 1 mV the measure fails and writes
+  nothing, so the figure rested on no crossing of its own run. Fix: the vector is set to the event's time
+  before the measure, so no crossing reads zero.
+
 Whole-filter macro
 ------------------
 

@@ -277,7 +277,8 @@ the run that shows it.
      - The filter bench is shortened, with its figures checked before and after, and the startup,
        power-down, THD and tune benches are cheapened with their figures checked against the run
        before (design notes).
-     - CI time of a clean-clone run in the README: 1180 s (commit bc685af), with the macro
+     - CI time of a clean-clone run in the README: 1180 s (commit bc685af), with the macro, and 1463 s
+       (commit 3ba81a7) with the wake-up response bench as well
    * - 27
      - A wire resistance shared by M1's source and the C2 and R2 return moves f0 unseen, since extraction
        is capacitance only.
@@ -309,3 +310,16 @@ the run that shows it.
        missing_detector_leak by wakeup in the power-down bench, both on the extracted macro, and
        short_compensation_cap by phase_margin in the loop bench, on the extracted core; and the macro's
        own fault, the ZSENSE tie left out, caught by its LVS
+   * - 30
+     - The wake-up row reads Z's DC level, not f0. At code 15 the phase of a tone at f0 sits a quarter
+       of a degree off while HOLD is asserted, and HOLD's release moves it by about half a degree, so
+       the response is back well after the 3.46 us stated. The settling measure of the power-down deck
+       rests on no crossing when Z never leaves 1 mV.
+     - moderate
+     - The wake_response bench reads a 20 mVpp tone at f0 through IREF's return, from IREF off at the
+       operating point, and through the supply ramp, at codes 0 and 15, against its final response.
+       The own rows wakeup_response (at most 20 us) and startup_response (at most 50 us) hold it beside
+       the DC rows. Every measure of the bench is checked before its value is used, and the power-down
+       and startup decks preset their crossing.
+     - wake_response bench at every corner in the CI run of 2026-12-25 (commit 3ba81a7): wake-up by the
+       tone 17.5 us at most (code 15, slow_cold), start-up 9.25 us at most (code 15, slow_cold)

@@ -53,9 +53,9 @@ edges and y along the left edge.
 
 Turning IREF off powers the filter down, since every branch is a copy of it. A detector in the core
 then releases Z to AG through its load, and VDD and AG carry leakage only. When IREF returns, Z is back
-within 1 mV of its level in about 3 us, and f0 is at its value once the detector's timer has run out,
-12 to 17 us after IREF returns (CI run of commit bc685af, below). The datasheet gives the figures at
-every corner.
+within 1 mV of its level in about 3 us. A tone at f0 is back within 1 % and 0.5 degrees of its final
+response in 17.5 us at most (code 15, slow_cold), once the detector's timer has run out 12 to 17 us
+after IREF returns (CI run of commit 3ba81a7, below). The datasheet gives the figures at every corner.
 
 The filter carries about 40 Ohm of its own (RAG) between the AG pin and the core, C2 and R2, because
 f0 depends on the impedance in series with M1's source. The benches drive AG through 10 Ohm.
@@ -66,7 +66,7 @@ the model.
 
 ## Results
 
-Every figure below is from the run of `bash .ci/run` on a clean clone on 2026-12-24 (commit bc685af), in
+Every figure below is from the run of `bash .ci/run` on a clean clone on 2026-12-25 (commit 3ba81a7), in
 which `signoff run signoff/sylvect.toml` simulated the drawn macro sylvect extracted by `signoff extract`
 (transistors with their layout junctions, the kit's cap_cmim and rppd as drawn, and the wiring
 capacitance of core and macro). The loop bench, which opens ZSENSE, and the model bench ran the
@@ -98,6 +98,8 @@ unless its limit names one; the worst corner is given.
 | AG current with IREF off (own row) | at most 1 uA | 0.053 uA | extracted macro | fast_hot | power_down |
 | Z less AG with IREF off (own row) | within 50 mV | 0.35 mV | extracted macro | slow_hot | power_down |
 | Wake-up, settling to 1 mV after IREF returns (own row) | at most 20 us | 3.46 us | extracted macro | slow_hot | power_down |
+| Wake-up, a tone at f0 within 1 % and 0.5 deg of its final response after IREF returns, worse of codes 0 and 15 (own row) | at most 20 us | 17.5 us | extracted macro | slow_cold | wake_response |
+| Start-up, the same tone after the supply ramp (own row) | at most 50 us | 9.25 us | extracted macro | slow_cold | wake_response |
 | Capacitance that the macro's wiring adds at Y (own row) | at most 100 fF | 42.4 fF | both extractions | tt | parasitics |
 | Capacitance that the macro's wiring adds at X (own row) | at most 100 fF | 46.4 fF | both extractions | tt | parasitics |
 
@@ -320,13 +322,14 @@ locked limits and is not built.
 
 ## CI time
 
-A whole `bash .ci/run` on a clean clone, with an empty HOME, took 1180 s (20 minutes) on this 8-core
-machine (2026-12-24, 22:49 to 23:09 UTC, commit bc685af), under the 30 minutes that CI is held to. Of
-that, `signoff run signoff/sylvect.toml` spent 662 s on its rows at five corners, four 30-sample rows,
-the model bench and the parasitics bench, on the extracted macro and core, and 216 s on the four
-circuit faults; `signoff run signoff/sylvect_core.toml` about 150 s on DRC, LVS, extraction, f0 at code
-15 at five corners and the layout fault; and `signoff run signoff/sylvect_macro.toml` about 140 s on the
-same for the macro, its LEF and its fault. The three configurations ended SIGNOFF PASS, and the results
-above are that run's figures. The run before the macro (commit ee29408) took 1401 s with two
-configurations, of which 835 s on the rows of sylvect.toml; this run was not repeated, so how far the
-time varies from one run to the next on this machine was not measured.
+A whole `bash .ci/run` on a clean clone, with an empty HOME, took 1463 s (24 minutes) on this 8-core
+machine (2026-12-25, 00:26 to 00:50 UTC, commit 3ba81a7), under the 30 minutes that CI is held to. Of
+that, `signoff run signoff/sylvect.toml` spent 958 s on its rows at five corners, four 30-sample rows,
+the model bench and the parasitics bench, on the extracted macro and core, and 228 s on the four
+circuit faults; `signoff run signoff/sylvect_core.toml` 142 s on DRC, LVS, extraction, f0 at code 15
+at five corners and the layout fault; and `signoff run signoff/sylvect_macro.toml` 119 s on the same
+for the macro, its LEF and its fault (the times that each prints for its checks). The three
+configurations ended SIGNOFF PASS, and the results above are that run's figures. The wake-up response
+bench added about 3.5 minutes of CPU a corner. The run before it (commit bc685af) took 1180 s, of which
+662 s on the rows of sylvect.toml, and the same tree at commit 64a1659 took 1122 s, so two runs of
+the same work differed by about 5 %.

@@ -156,7 +156,7 @@ IREF, so the source should sink 25 uA.
 ## Electrical characteristics
 
 <!-- begin characteristics, written by doc/characteristics.tcl -->
-Written by doc/characteristics.tcl from the CI run of 2026-12-24 (bash .ci/run on a clean clone of commit bc685af). Min and max are over the corners and samples of
+Written by doc/characteristics.tcl from the CI run of 2026-12-25 (bash .ci/run on a clean clone of commit 3ba81a7). Min and max are over the corners and samples of
 each row, typ is the tt figure (none for a row of mismatch samples), and the view is the netlist that
 was simulated.
 
@@ -185,6 +185,8 @@ was simulated.
 | magnitude of the AG source current with IREF off, averaged as powerdown_vdd | at most 1 | 0.028989 | 0.042051 | 0.053291 | uA | fast_hot | extracted | met |
 | magnitude of Z less AG with IREF off and Z loaded by 2 pF and 20 kOhm to AG | at most 50 | 0.21411 | 0.28818 | 0.35249 | mV | slow_hot | extracted | met |
 | time from the start of IREF's return until Z stays within 1 mV of its operating level | at most 20 | 2.9436 | 3.1487 | 3.4619 | us | slow_hot | extracted | met |
+| time from the start of IREF's return, after IREF off from the operating point, until a 20 mVpp tone at f0 reads at Z within 1 % in amplitude and 0.5 degrees in phase of its response 30 us on, worse of codes 0 and 15 | at most 20 | 5.75 | 15.25 | 17.5 | us | slow_cold | extracted | met |
+| as wakeup_response, from the end of a 10 us supply ramp; the bench reads 25 us, and a response still out then reads as 100 us | at most 50 | 3.5 | 5.75 | 9.25 | us | slow_cold | extracted | met |
 | capacitance at Y in the extracted macro less that in the extracted core | at most 100 | 42.433 | 42.433 | 42.433 | fF | tt | extracted | met |
 | capacitance at X in the extracted macro less that in the extracted core | at most 100 | 46.366 | 46.366 | 46.366 | fF | tt | extracted | met |
 
@@ -314,9 +316,11 @@ units (Code changes, below). Those channels would take about 6 us a time constan
 after IREF returns or during a supply ramp, and at code 15 the error of the PMOS line shows at Z. The
 detector therefore also shorts both channels while IREF is absent and until its timer (HOLD) has run out
 after IREF returns, 12 to 17 us, which is longer than a 10 us supply ramp. Z reaches its operating level
-within 1 mV about 3 us after IREF returns. While HOLD is asserted the gate lines sit on their diodes,
-which lowers f0 at code 15 by up to 2 % (design notes, coverage under mismatch), so f0 is at its value
-once HOLD falls. At tt the release moves Z by less than 0.3 mV (startup plot below).
+within 1 mV about 3 us after IREF returns, but the response at f0 takes longer at code 15. While HOLD
+is asserted the gate lines sit on their diodes, and a tone at f0 reads 0.25 to 0.30 degrees off its
+final phase at tt. HOLD's release moves that phase by up to 0.53 degrees for about a microsecond, so at
+code 15 the response is back only after HOLD has fallen. At tt the release moves Z by less than 0.3 mV
+(startup plot below).
 
 The power-down bench (bench/power_down.sp) turns IREF off over 1 us, holds it off for 50 us and turns it
 back on over 1 us, at codes 0 and 15, with the usual AG source and Z load. The off-state figures are
@@ -324,22 +328,32 @@ averages over the last 5 us of the off time, and wake-up runs from the start of 
 stays within 1 mV of its level from the operating point with IREF on. The start-up bench
 (bench/startup.sp) ramps the supply and AG from 0 V in 10 us, with IREF following the supply as a real
 source would, and start-up runs from the end of the ramp until Z stays within 1 mV of its level at full
-supply. The project holds the off-state currents to 1 uA each, Z - AG to 50 mV and wake-up to 20 us,
-each the worse of codes 0 and 15, and the specification's start-up row (at most 50 us) at codes 0 and 15.
-Min, typ and max of these rows are in the electrical characteristics above, and every corner below.
+supply. The wake-up response bench (bench/wake_response.sp) reads what the receiver gets back. A 20 mVpp
+tone at the operating f0 runs into VIN through IREF's return, with IREF off from the operating point as
+after a long power-down, and through the supply ramp. Z is correlated with the tone over windows of two
+periods, and the response is back once every later window is within 1 % in amplitude and 0.5 degrees in
+phase of the final one, 30 us after the event. A response still out 25 us after the event reads as
+100 us. The project holds the off-state currents to 1 uA each, Z - AG to 50 mV, and wake-up to 20 us
+both to 1 mV and by the tone, each the worse of codes 0 and 15. It holds start-up by the tone to the
+50 us of the specification's start-up row, which holds Z to 1 mV at codes 0 and 15. Min, typ and max of
+these rows are in the electrical characteristics above, and every corner below.
 
 <!-- begin power-down, written by doc/characteristics.tcl -->
-Written by doc/characteristics.tcl from the CI run of 2026-12-24 (bash .ci/run on a clean clone of commit bc685af), extracted. Each cell gives code 0 / code 15.
+Written by doc/characteristics.tcl from the CI run of 2026-12-25 (bash .ci/run on a clean clone of commit 3ba81a7), extracted. Each cell gives code 0 / code 15.
 
-| Corner | VDD current off (uA) | AG current off (uA) | Z - AG off (mV) | Wake-up to 1 mV (us) | HOLD falls (us) | Start-up to 1 mV (us) |
-|---|---|---|---|---|---|---|
-| tt | 0.075 / 0.108 | 0.027 / 0.042 | +0.29 / +0.29 | 2.82 / 3.15 | 13.8 / 13.8 | 1.05 / 1.08 |
-| slow_cold | 0.055 / 0.078 | 0.018 / 0.029 | +0.21 / +0.21 | 2.93 / 3.39 | 16.5 / 16.5 | 1.28 / 1.29 |
-| fast_hot | 0.097 / 0.140 | 0.033 / 0.053 | +0.31 / +0.31 | 2.74 / 2.98 | 12.0 / 12.0 | 0.86 / 0.91 |
-| slow_hot | 0.093 / 0.134 | 0.032 / 0.051 | +0.35 / +0.35 | 3.05 / 3.46 | 12.3 / 12.3 | 1.31 / 1.31 |
-| fast_cold | 0.057 / 0.082 | 0.021 / 0.033 | +0.22 / +0.22 | 2.65 / 2.94 | 15.9 / 15.9 | 0.84 / 0.89 |
+| Corner | VDD current off (uA) | AG current off (uA) | Z - AG off (mV) | Wake-up to 1 mV (us) | HOLD falls (us) | Wake-up, tone at f0 (us) | Start-up to 1 mV (us) | Start-up, tone at f0 (us) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.075 / 0.108 | 0.027 / 0.042 | +0.29 / +0.29 | 2.82 / 3.15 | 13.8 / 13.8 | 5.25 / 15.25 | 1.05 / 1.08 | 2.75 / 5.75 |
+| slow_cold | 0.055 / 0.078 | 0.018 / 0.029 | +0.21 / +0.21 | 2.93 / 3.39 | 16.5 / 16.5 | 6.75 / 17.50 | 1.28 / 1.29 | 3.50 / 9.25 |
+| fast_hot | 0.097 / 0.140 | 0.033 / 0.053 | +0.31 / +0.31 | 2.74 / 2.98 | 12.0 / 12.0 | 4.75 / 13.00 | 0.86 / 0.91 | 2.25 / 3.50 |
+| slow_hot | 0.093 / 0.134 | 0.032 / 0.051 | +0.35 / +0.35 | 3.05 / 3.46 | 12.3 / 12.3 | 5.75 / 5.75 | 1.31 / 1.31 | 3.50 / 4.50 |
+| fast_cold | 0.057 / 0.082 | 0.021 / 0.033 | +0.22 / +0.22 | 2.65 / 2.94 | 15.9 / 15.9 | 5.50 / 17.00 | 0.84 / 0.89 | 2.25 / 7.00 |
 
 <!-- end power-down -->
+
+At slow_cold and fast_cold ngspice finds the operating point with IREF off only by its transient
+fallback, since the off state leaves some nodes at high impedance, and the sign-off notes it for the
+wake-up response bench. The wake-up by the tone at those corners starts from that solution.
 
 The current into the code pins with IREF off is 3 pA or less at every corner (pins_off figures of the
 power-down bench in the same CI run). The plot is the startup_wave bench at tt
@@ -416,7 +430,7 @@ model_reversals of the table below are those figures.
 The parameters at each corner:
 
 <!-- begin model parameters, written by doc/characteristics.tcl -->
-Written by doc/characteristics.tcl from the CI run of 2026-12-24 (bash .ci/run on a clean clone of commit bc685af), fitted by its model bench (bench/model.tcl) at each
+Written by doc/characteristics.tcl from the CI run of 2026-12-25 (bash .ci/run on a clean clone of commit 3ba81a7), fitted by its model bench (bench/model.tcl) at each
 corner.
 
 | Parameter | tt | slow_cold | fast_hot | slow_hot | fast_cold |
