@@ -260,15 +260,16 @@ The rows wakeup and startup judge Z's DC level, which is back within about 3 us,
 waits on HOLD. The wake_response bench (``signoff sim signoff/sylvect.toml wake_response --corner C``)
 therefore runs a 20 mVpp tone at the operating f0 into VIN, through IREF's return from IREF off at the
 operating point and through the 10 us supply ramp, at codes 0 and 15. It correlates Z with the tone over
-windows of two periods and compares each window with the final one, 30 us after the event. The own
-rows wakeup_response (at most 20 us, as wakeup) and startup_response (at most 50 us, as the
-specification's start-up row) hold the time until every later window is within 1 % in amplitude and
-0.5 degrees in phase. At tt on the extracted macro (run of 2026-12-25, commit 3ba81a7) code 15 reads
-15.25 us after IREF's return. While HOLD is asserted its phase at f0 sits 0.25 to 0.30 degrees off the
-final value, inside the limit, and HOLD's release moves it by up to 0.53 degrees for about a
-microsecond. Code 0 is back in 5.25 us, and after the supply ramp the codes read 2.75 and 5.75 us.
-In the CI run of 2026-12-25 (commit 3ba81a7) the worst corner is slow_cold, code 15, for both: 17.5 us
-after IREF's return, where HOLD falls at 16.5 us, and 9.25 us after the supply ramp.
+windows of two periods and compares each window with the final one, 30 us after the event. The own rows
+wakeup_response (at most 20 us, as wakeup) and startup_response (at most 50 us, as the specification's
+start-up row) hold the time until every later window is within 1 % in amplitude and 0.5 degrees in
+phase. At tt on the extracted macro (run of 2026-12-25, commit 3ba81a7) code 15 reads 15.25 us after
+IREF's return. The same deck run by hand with every window printed (before its windows were read from
+the end back, with the same step ceiling) shows why. While HOLD is asserted the phase at f0 sits 0.25 to
+0.30 degrees off the final value, inside the limit, and HOLD's release moves it by up to 0.53 degrees
+for about a microsecond. Code 0 is back in 5.25 us, and after the supply ramp the codes read 2.75 and
+5.75 us. In the CI run of 2026-12-25 (commit 3ba81a7) the worst corner is slow_cold, code 15, for both:
+17.5 us after IREF's return, where HOLD falls at 16.5 us, and 9.25 us after the supply ramp.
 
 - **The first correlation read Z's DC level as a change of the response.** The first run at tt read
   code 0 back 34.7 us after IREF's return and code 15 never, with its final response moving by 6.6 %

@@ -312,15 +312,16 @@ first-stage node to Z, so the PMOS follower sits at Vgs = 0 and Z is released to
 and every other branch is off with its bias. The VDD and AG currents then fall to leakage.
 
 The unit gate lines are fed from their diodes through long channels that keep the signal at f0 off the
-units (Code changes, below). Those channels would take about 6 us a time constant to bring the lines back
-after IREF returns or during a supply ramp, and at code 15 the error of the PMOS line shows at Z. The
-detector therefore also shorts both channels while IREF is absent and until its timer (HOLD) has run out
-after IREF returns, 12 to 17 us, which is longer than a 10 us supply ramp. Z reaches its operating level
-within 1 mV about 3 us after IREF returns, but the response at f0 takes longer at code 15. While HOLD
-is asserted the gate lines sit on their diodes, and a tone at f0 reads 0.25 to 0.30 degrees off its
+units (Code changes, below). Those channels would take about 6 us a time constant to bring the lines
+back after IREF returns or during a supply ramp, and at code 15 the error of the PMOS line shows at Z.
+The detector therefore also shorts both channels while IREF is absent and until its timer (HOLD) has run
+out after IREF returns, 12 to 17 us, which is longer than a 10 us supply ramp. Z reaches its operating
+level within 1 mV about 3 us after IREF returns, but the response at f0 takes longer at code 15. While
+HOLD is asserted the gate lines sit on their diodes, and a tone at f0 reads 0.25 to 0.30 degrees off its
 final phase at tt. HOLD's release moves that phase by up to 0.53 degrees for about a microsecond, so at
-code 15 the response is back only after HOLD has fallen. At tt the release moves Z by less than 0.3 mV
-(startup plot below).
+code 15 the response is back only after HOLD has fallen (the wake-up response deck run by hand at tt on
+the extracted macro with every window printed, 2026-12-25, design notes). At tt the release moves Z by
+less than 0.3 mV (startup plot below).
 
 The power-down bench (bench/power_down.sp) turns IREF off over 1 us, holds it off for 50 us and turns it
 back on over 1 us, at codes 0 and 15, with the usual AG source and Z load. The off-state figures are
