@@ -35,6 +35,42 @@ MAGIC := magic -dnull -noconsole -rcfile $${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.
 lef: layout
 	GDS=build/gds/$(LEF_CELL).gds CELL=$(LEF_CELL) LEF=build/lef/$(LEF_CELL).lef $(MAGIC) layout/lef.tcl </dev/null
 
+# Loop logic for ngspice's d_cosim: the product's windows, and the bench's shorter ones (a bench has no
+# noise). The waits and the READY wait are the product's in both.
+RTL := $(wildcard rtl/*.sv)
+.PHONY: rtl
+rtl: build/rtl/sylvect_fll build/rtl/sylvect_fll_bench build/rtl/sylvect_fll_quick
+
+build/rtl/sylvect_fll: $(RTL)
+	mkdir -p build/rtl
+	iverilog -g2012 -s sylvect_fll_cosim -o $@ $(RTL)
+
+build/rtl/sylvect_fll_bench: $(RTL)
+	mkdir -p build/rtl
+	iverilog -g2012 -s sylvect_fll_cosim -P sylvect_fll_cosim.WINDOW=2 -P sylvect_fll_cosim.PAIRS=2 -o $@ $(RTL)
+
+# The idle bench's image also waits only 24 cycles for READY and 2 periods after a code change, so that
+# a search is under way within a few microseconds.
+build/rtl/sylvect_fll_quick: $(RTL)
+	mkdir -p build/rtl
+	iverilog -g2012 -s sylvect_fll_cosim -P sylvect_fll_cosim.WINDOW=2 -P sylvect_fll_cosim.PAIRS=2 \
+		-P sylvect_fll_cosim.READY_WAIT=24 -P sylvect_fll_cosim.WAIT_STEP=0 -o $@ $(RTL)
+
+# Outside CI. One lock of the filter with its loop, and one decision each side of f0 at code 8, on the
+# schematic: a clocked loop around the extracted macro runs about five times slower still.
+.PHONY: lock balance
+lock: rtl $(ARRAYS)
+	signoff sim signoff/sylvect.toml lock --corner tt --schematic -j 1 --out build/signoff/lock
+
+balance: build/rtl/fll_fixed_8 $(ARRAYS)
+	signoff sim signoff/sylvect.toml balance --corner tt --schematic --at side=-1,1 -j 2 --out build/signoff/balance
+
+# Outside CI: decisions back to back at a fixed code, for the balance bench
+build/rtl/fll_fixed_%: $(RTL) bench/fll_fixed_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -s fll_fixed_cosim -P fll_fixed_cosim.CODE=$* -P fll_fixed_cosim.WINDOW=2 -o $@ \
+		$(RTL) bench/fll_fixed_cosim.sv
+
 # Verilog-A VCII for the model bench and the long sweeps
 model: build/model/sylvect_vcii.osdi
 
@@ -48,7 +84,7 @@ tune: layout $(ARRAYS)
 unit:
 	tclsh tests/run.tcl
 
-signoff: layout lef model $(ARRAYS)
+signoff: layout lef model rtl $(ARRAYS)
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:

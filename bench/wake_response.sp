@@ -6,16 +6,17 @@ Xdut vdd 0 ag iref d3 d2 d1 d0 vin iin z sylvect
 .control
 * A 20 mVpp tone at the operating f0 runs into VIN all through. Z is correlated with it over windows of
 * two whole periods, and each window's response is compared with the last one of the run, 30 us after
-* the event. A window is back when its amplitude is within 1 % and its phase within 0.5 degrees of that
+* the event (60 us after a slow return of IREF). A window is back when its amplitude is within 1 % and its phase within 0.5 degrees of that
 * final response. The figure is the end of the last window that is not back, from the start of IREF's
-* return or from the end of the supply ramp. A window still out in the last 5 us, or a final response that
-* still moves, reads as 100 us.
+* return, from the end of the supply ramp, or from the end of IREF's slow return. A window still out in the
+* last 5 us, or a final response that still moves, reads as 100 us.
 save z
 let amplitude_limit = 0.01
 let phase_limit = 0.5
 let step = 0.25u
 set iref_worst = 0
 set supply_worst = 0
+set slow_worst = 0
 foreach code 0 15
   alterparam code = $code
   alterparam iref_first = 1
@@ -52,7 +53,13 @@ foreach code 0 15
   alterparam vin_ac = 0
   alterparam vin1 = 10m
   alterparam tone1 = $tone
-  foreach case 1 2
+* The slow return runs at code 15 alone, the slower code after every event in every run so far.
+  if $code eq 15
+    set cases = ( 1 2 3 )
+  else
+    set cases = ( 1 2 )
+  end
+  foreach case $cases
 
 * IREF OFF FROM THE OPERATING POINT, BACK FROM 2 US OVER 1 US; OR THE 10 US SUPPLY RAMP
 * At a 20 ns step ceiling the settled windows scatter by up to 0.25 degrees at code 15 (tt, extracted),
@@ -62,17 +69,36 @@ foreach code 0 15
       alterparam iref_first = 0
       alterparam iref_stop = 0.5u
       alterparam iref_restart = 2u
+      alterparam iref_rise = 1u
       alterparam supply_start = 1
       let start = 2u
-    else
+    end
+    if $case eq 2
       set event = supply
       alterparam iref_first = 1
       alterparam iref_stop = 1
       alterparam iref_restart = 2
+      alterparam iref_rise = 1u
       alterparam supply_start = 0
       let start = 10u
     end
+
+* IREF BACK SLOWLY, OVER 50 US, READ FROM THE END OF ITS RAMP
+* HOLD ends before IREF is back, so the gate lines settle on their isolation channels, and the run goes on
+* for 60 us.
+    if $case eq 3
+      set event = slow_iref
+      alterparam iref_first = 0
+      alterparam iref_stop = 0.5u
+      alterparam iref_restart = 2u
+      alterparam iref_rise = 50u
+      alterparam supply_start = 1
+      let start = 52u
+    end
     let stop = start + 30u
+    if $case eq 3
+      let stop = start + 60u
+    end
     reset
     save z
     tran 10n $&stop 0 10n
@@ -146,9 +172,15 @@ foreach code 0 15
       if back_us gt $iref_worst
         set iref_worst = $&back_us
       end
-    else
+    end
+    if $case eq 2
       if back_us gt $supply_worst
         set supply_worst = $&back_us
+      end
+    end
+    if $case eq 3
+      if back_us gt $slow_worst
+        set slow_worst = $&back_us
       end
     end
     destroy all
@@ -156,5 +188,6 @@ foreach code 0 15
 end
 echo "iref_back_us = $iref_worst"
 echo "supply_back_us = $supply_worst"
+echo "slow_iref_back_us = $slow_worst"
 .endc
 .end

@@ -427,6 +427,86 @@ to the extracted core at one corner and runs it and the transistors in the same 
   at most in that run).
 
 
+Frequency-locked loop
+---------------------
+
+The loop is built as first-cut transistors and RTL at the typical corner (circuit/tuned.spice and the
+blocks it includes, rtl/). Its benches are stimulus, detector, decision_noise, fll_logic, idle, balance
+and lock; the figures below are from runs of ``signoff sim signoff/sylvect.toml BENCH --corner tt`` on
+2026-12-25 unless a note names another.
+
+Stimulus, level shifters and retiming:
+
+- **The storage node of the clock-present one-shot had no DC path.** With a MIM capacitor there the
+  operating point did not solve. Fix: an hv NMOS gate capacitor.
+- **Code-array currents 15.6 % low.** 0.73 um fingers lost width against the IREF diode's 5 um fingers.
+  Fix: 0.85 um fingers, which read 0.502 uA at code 0 and 1.185 uA at code 15.
+- **The f2/f1 ratio read 0.78 % high with the AG switch's gate tied to AG.** The source node moved 0.65 V
+  between states and dumped its charge into IIN at each pulse. Fix: complementary switches.
+- **Break before make at the end of a pulse.** Symmetric drivers crossed at mid-rail, where neither
+  switch conducts, for 0.15 ns. Fix: drivers that close fast and open slowly.
+- **Drivers on AG were slow** (body effect), and the ratio read 0.26 % low. Fix: drivers on VDD.
+- **The NMOS gate line settles about 45 clocks after ON.** Windows from clock 24 read 0.24 % low. Fix: the
+  bench's windows start at clock 48. A calibration turns ON on with CAL, 30 us before its first window.
+- **IIN capacitance of 26 fF** with 5/20 um sinks and 1 um switches. Fix: 2.5/10 um sinks, 2/20 um
+  sources and 0.5 um switches, about 19 fF by hand estimate with 8 fF of wiring.
+- **An operating point settled on a latch's balance point** (287 uA) and read as idle current. Fix: idle
+  states are reached by a transient.
+- **The shifter's hold device stalled the transient at DVDD 1.32 V** at the kit's least width. Fix:
+  0.3 um.
+
+Detector, integrator and comparator:
+
+- **A single squarer with its coupling released by one switch** took a -49 mV step onto the signal gate
+  alone and saturated the integrator in the first window. Fix: replica gates released by identical
+  switches with half-size dummies.
+- **A squarer of one NMOS and one PMOS** gives about 50 uV of output, and its floating gates drift about
+  30 uV/us in the kit's model while the drains couple into them, so f2 read 4 to 7 % above f1. Fix: a
+  Gilbert cell with the tone on both ports, which has no fundamental, with local cascodes on its drains.
+- **The comparator decided VOP > VON with -21 uV at its input.** The holding latch loaded the two
+  outputs unequally. Fix: equal inverters between the latch and the holding latch.
+- **The integrator lost 0.5 % of its state per window pair.** Each steering line follows its capacitor by
+  the cascode's inverse gain, and every swap handed the line's charge to the other capacitor. Fix:
+  second-level cascodes of L = 4 um and a lower PMOS cascode level.
+- **Cascode gate levels collapsed at each steering edge** and took about 1 us to recover on plain diodes.
+  Fix: source followers on diode stacks, about 30 ns.
+- **The bench read 0.05 % of error from the simulator's step** at a 2 ns ceiling. Fix: 1 ns. Equal tones
+  then read 0.079 % apart, against the 0.1 % row.
+
+Logic and integration:
+
+- **A code change one cycle before the end of a window.** The outputs lag the state by one register, so
+  at the step from k to k + 1 the code moved one cycle before integrate fell. Fix: the step is
+  registered and lands on the same edge as integrate.
+- **One lock in 99 missed with 10-period windows.** With the comparator model's decision noise (1.22 %
+  of f0 for a pair of 10-period windows at code 15, from the decision noise bench) a short decision two
+  codes from the boundary went wrong at 1.7611 MHz and the search locked at code 14, which the last
+  decision cannot undo. Fix: 20-period windows (0.87 %) and 40 pairs in the last decision, whose
+  3 sigma is then 0.29 % of f0 against 0.3 %. The testbench then reads no failure in 110 cases.
+- **READY waited on itself.** READY's detector is biased only while a calibration is asked for, so that
+  the idle loop draws nothing, but the logic raised active only once READY had been high for 30 us.
+  Fix: active rises with CAL and stays high through the wait for READY.
+- **The logic ran once a deck.** Icarus's engine cannot be started again in the same ngspice process
+  ("This VVP simulation has already run and can not be reused"), so the second and third transients of
+  the first idle bench ran with the logic dead. Fix: each deck runs one transient with the logic in it;
+  the idle bench runs its three cases in one transient and the balance bench one side a run.
+- **No operating point of the loop.** The coupling nodes between resets and the latches have no DC path,
+  and ngspice ended in NaN. Fix: ``.option rshunt=1e12`` in the loop's decks, 1 TOhm from every node.
+- **The balance search of the decision noise bench ran away.** Its bisection moved the wrong bound, so
+  the balance left the 10 % window. Fix: a larger f1 magnitude moves the upper bound down.
+- **A one-point noise sweep writes no spectrum.** Fix: three points around each tone, the middle one read.
+- **A lock on transistors does not fit CI, or this session.** Every edge of the clocked 3.3 V blocks
+  costs ngspice a few timepoints, about 290 a CLK cycle in the stimulus bench, and the loop's own
+  devices cost as much a timepoint as the filter's. The first idle bench, the loop alone for 16 us with
+  5 us of search, took 16.6 minutes of CPU, and a lock with the bench's windows is about 3,000 cycles,
+  which would take hours around the schematic filter and more around the extracted macro. Fix so far:
+  the idle bench runs 9 us with under 3 us of search, the stimulus bench runs its three DVDD levels as
+  separate runs, and the lock and balance benches run outside CI (signoff/pending).
+- **The VDD current with the clock stopped mid-search is about 3 uA** (idle bench, tt), since the logic's
+  active level stays high with no clock: READY's detector stays biased and the shifters of the high
+  lines draw through their hold devices. The stimulus lets go of IIN 1.9 us after the last edge and the
+  code stays. A receiver that stops the clock before DONE should pulse RSTN.
+
 Benches and tools
 -----------------
 

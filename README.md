@@ -250,6 +250,66 @@ wide-metal rules in, and the least spaces beside them read 0.50 um on Metal2, 0.
 on Metal5 (M2.e, M3.e and M5.e, at least 0.24 um), with no space below 6 um beside a line wider than
 10 um (M3.f and M5.f, at least 0.6 um).
 
+## Frequency-locked loop
+
+The loop sets the code against a reference clock, so that a receiver gives Sylvect a clock instead of
+running a tuning loop of its own. It balances the BP magnitude at f1 = f_T/sqrt(2) against
+f2 = sqrt(2) f_T, which lies 0.16 to 0.41 % below the BP peak at tt (decision_noise bench). Two matched
+current sources drive three-level waves into IIN (+I for 120 degrees, zero for 60, -I for 120, zero for
+60), each alone for half of the f1 window and both together in the f2 window, so that the factor 2
+between the two stimuli is exact to first order in their mismatch. They scale with the code as the Y
+sink does, (11 + code)/16 units. Z is AC-coupled into a Gilbert-cell power detector whose output a fully
+differential integrator, chopped at its input and its output, integrates with one sign over the f1
+window and the other over the f2 window, and a clocked comparator decides. Four short decisions from the
+MSB find the boundary code k, and one long decision between k and k + 1 (skipped at k = 15) sums both
+codes' windows.
+
+The loop is a wrapper around the macro, sylvect_tuned in circuit/tuned.spice, which reaches the filter
+only through its pins (IIN, Z, AG, IREF and the code pins), so the drawn core and macro are unchanged.
+Its blocks are schematics, and its logic is RTL (rtl/, SystemVerilog), which the benches run in Icarus
+through ngspice's d_cosim, with the level shifters and everything after them on transistors.
+
+| Block | File | Contents |
+|---|---|---|
+| sylvect_loop | circuit/tuned.spice | the loop's blocks below; sylvect_tuned holds sylvect and sylvect_loop |
+| sylvect_fll_logic | circuit/fll_logic.spice | the RTL through d_cosim, with 1.2 V output buffers on DVDD |
+| sylvect_clock_gate | circuit/clock_gate.spice | CLK to the 3.3 V side only while a calibration is asked for |
+| sylvect_shift_up, sylvect_shift_down | circuit/level_shift.spice | 1.2 to 3.3 V (low without DVDD) and 3.3 to 1.2 V (low without VDD) |
+| sylvect_retime | circuit/retime.spice | 3.3 V flip-flop that retimes each steering line on the shifted clock |
+| sylvect_stimulus | circuit/stimulus.spice | the two sources, scaled with the code, and their make-before-break steering |
+| sylvect_loop_enable | circuit/loop_enable.spice | ON = EN and active and a clock-present one-shot |
+| sylvect_detector | circuit/detector.spice | AC coupling from Z and AG, Gilbert-cell power detector |
+| sylvect_integrator | circuit/integrator.spice | chopped fully differential integrator, 2 x 0.49 pF |
+| sylvect_comparator | circuit/comparator.spice | clocked latch and a holding latch for DECISION |
+| sylvect_ready | circuit/ready.spice | READY: IREF present and VDD above about 2.4 V, biased only while active |
+| sylvect_code_select | circuit/code_select.spice | a latch for the loop's code and the two-way select in front of D3 to D0 |
+
+| Pin of sylvect_tuned | Function | Level |
+|---|---|---|
+| DVDD, DVSS | the logic's supply | 1.08 to 1.32 V |
+| CLK | reference clock, 16.97 f_T (25.46 MHz for 1.5 MHz) | DVDD CMOS |
+| RSTN | reset of the logic, low active | DVDD CMOS |
+| CAL | a rising edge starts a calibration | DVDD CMOS |
+| EN | high: the loop's code drives the DAC; low: D3 to D0 do | 3.3 V CMOS, like D3 to D0 |
+| DONE | high once a calibration has locked; low from CAL's edge until then | DVDD CMOS |
+
+A receiver mutes its mixer (VIN keeps its source impedance), sets EN high, runs CLK at 16.97 f_T and
+raises CAL, for example together with IREF after a power-down. DONE falls at CAL's edge. The logic waits
+until READY has been high for 792 clock cycles (30 us at 26.4 MHz), searches, and raises DONE with the
+code held in a 3.3 V latch, which keeps it if DVDD or CLK goes away. The clock may then stop. If READY
+falls during a search, the logic puts back the code held before CAL and DONE stays low. With the
+product's windows (20 periods of f1 a window, 40 pairs at each code of the last decision) a lock takes
+about 85,800 cycles, 3.4 ms at 25.46 MHz (fll_logic bench). With EN low the loop does nothing, and the
+pins set the code as before.
+
+Results at tt, from the runs named:
+
+RESULTS_TABLE
+
+What is not built yet stands in signoff/pending: the loop's corners and mismatch, the lock on
+transistors in CI and at 1.45 and 1.55 MHz, the balance at codes 0 and 15, the logic through the kit's
+OpenROAD flow, and the loop drawn into the macro.
+
 ## Origin of the technique
 
 The technique is that of "A New Realization of Electronically Tunable Multiple-Input Single-Voltage Output
@@ -278,10 +338,13 @@ The project needs these tools on the machine:
 - Tcl 8.6 (`tclsh`), GNU make and patch.
 - OpenVAF, which compiles the Verilog-A model for ngspice's OSDI. It has no Debian package, and CI
   stops with a message if it is missing.
+- Icarus Verilog (`iverilog` and `vvp`, version 13 on this machine) for the loop's logic and its
+  testbench, and ngspice's Icarus bridge for d_cosim (ivlng.so, ivlng.vpi and Icarus's engine as a
+  library, libvvp.so, beside ngspice's code models), through which the benches run the logic. CI stops
+  with a message if the bridge is missing.
 - gnuplot (Debian's gnuplot-nox) for `make datasheet` only, outside CI.
 
-Sylvect has no synthesised logic: the code comes from pins. A frequency-locked loop that sets the code
-against a reference clock is later work.
+The loop's logic (rtl/) is RTL only: it has not been through the kit's OpenROAD flow yet.
 
 ## Use
 
@@ -293,7 +356,10 @@ against a reference clock is later work.
 | `make rules` | our own LU.b and wide-metal measurement on the built core and on the built macro |
 | `make lef` | writes the macro's LEF abstract with Magic (layout/lef.tcl) to build/lef/sylvect.lef, with every routing layer from Metal1 to TopMetal2 obstructed over the whole macro except at the pins; `make lef LEF_CELL=sylvect_core` writes the core's |
 | `make model` | compiles model/sylvect_vcii.va into build/model/sylvect_vcii.osdi |
-| `make test` | regenerates the DAC arrays, draws the core and the macro, compiles the model, runs the measurement and fit tests and the rule measurement, prints the open items, writes the LEF and runs `signoff run` on every configuration in signoff/ |
+| `make rtl` | compiles the loop's logic for d_cosim into build/rtl: sylvect_fll (the product's windows), sylvect_fll_bench (windows of 2 periods of f1 and 2 pairs, for the benches) and sylvect_fll_quick (also READY waited for 24 cycles and 2 periods after every code change, for the idle bench) |
+| `make lock` | outside CI: one lock of sylvect_tuned at 1.5 MHz, CAL raised with IREF's return, on the schematic, with the bench's windows |
+| `make balance` | outside CI: one decision each side of f0 at code 8, on the schematic |
+| `make test` | regenerates the DAC arrays, draws the core and the macro, compiles the model and the logic, runs the measurement and fit tests and the rule measurement, prints the open items, writes the LEF and runs `signoff run` on every configuration in signoff/ |
 | `make crossings` | outside CI: the block benches and tune at 17 crossings, and the table in doc/crossings.rst |
 | `make sweeps` | outside CI: BP and LP THD against input level on the model at codes 0, 8 and 15 and every corner, one point of each on the transistors at tt, and the table in doc/sweeps.rst |
 | `make datasheet` | outside CI: the datasheet's benches on the extracted macro and the plots in doc/img |
@@ -314,11 +380,12 @@ transistors' over the 16 codes (row model_f0), and `make sweeps` runs the long T
 
 ## Open items
 
-signoff/pending lists every row, part and fault that is not met or not built yet, each with its reason.
-`make test` prints it. It is empty: every row of the three configurations is met, and the whole-filter
-macro, the last part it held, is drawn and signed off. The specification's later work, a
-frequency-locked loop that sets the code against a reference clock, has no row, cell or fault in the
-locked limits and is not built.
+signoff/pending lists every row, part and fault that is not met or not built yet, each with its reason,
+and `make test` prints it. Every row of the three configurations is met. What stands open is the
+frequency-locked loop's later work: its corners and mismatch, the lock on transistors in CI and at
+1.45 and 1.55 MHz, the balance at codes 0 and 15, the stimulus ratio at code 0 (0.048 % in a hand run,
+against 0.04 %), the idle current after a lock at a code with bits set, the logic through the kit's
+OpenROAD flow, and the loop drawn into the macro with its pins.
 
 ## CI time
 

@@ -334,7 +334,8 @@ tone at the operating f0 runs into VIN through IREF's return, with IREF off from
 after a long power-down, and through the supply ramp. Z is correlated with the tone over windows of two
 periods, and the response is back once every later window is within 1 % in amplitude and 0.5 degrees in
 phase of the final one, 30 us after the event. A response still out 25 us after the event reads as
-100 us. The project holds the off-state currents to 1 uA each, Z - AG to 50 mV, and wake-up to 20 us
+100 us. At code 15 the bench also brings IREF back slowly, over 50 us, and reads the response from the
+end of that ramp against the final one 60 us on. The project holds the off-state currents to 1 uA each, Z - AG to 50 mV, and wake-up to 20 us
 both to 1 mV and by the tone, each the worse of codes 0 and 15. It holds start-up by the tone to the
 50 us of the specification's start-up row, which holds Z to 1 mV at codes 0 and 15. Min, typ and max of
 these rows are in the electrical characteristics above, and every corner below.
@@ -557,10 +558,12 @@ Output Second-Order LP/BP Filter Using VCII" (Safari, Barile, Ferri, Ragnoli and
   code 15) with mismatch, rather than placed by the ideal formula, which leaves out moderate inversion,
   Cy, the node-2 pole, the buffer's response and the layout.
 
-## Logic and later work
+## Frequency-locked loop
 
-Sylvect has no synthesised logic: the code comes straight from the pins through the DAC's pin
-inverters. A frequency-locked loop that sets the code against a reference clock is later work.
+The macro's code comes straight from the pins through the DAC's pin inverters. A frequency-locked loop
+that sets the code against a reference clock is built around the macro as the wrapper sylvect_tuned, at
+the typical corner, with its logic as RTL. The README describes it, its pins and its use, and gives its
+figures at tt. Its corners, mismatch, hardened logic and drawing are later work (signoff/pending).
 
 ## Plots
 
