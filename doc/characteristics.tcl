@@ -52,6 +52,17 @@ proc view {netlist row} {
     if {$row eq "model_f0"} {
         return "model against $netlist"
     }
+
+    # The loop's rows: its blocks are schematics, and its logic runs as RTL
+    switch -- $row {
+        stimulus_ratio - detector_balance - idle_vdd - idle_no_dvdd - idle_clock_stopped -
+        idle_clock_stopped_code {
+            return "loop schematic"
+        }
+        logic_failures - logic_lock_error {
+            return "RTL"
+        }
+    }
     return $netlist
 }
 
@@ -73,7 +84,10 @@ foreach config {signoff/sylvect.limits.toml signoff/sylvect.toml} {
 }
 foreach line [split [measure::read_text [file join $folder spec table.md]] \n] {
     if {![string match "| *" $line] || [string match "| Row *" $line] || [string match "|---*" $line]} continue
-    set cells [lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}]
+    # A pipe inside a cell stands escaped as \| in table.md
+    set cells [lmap cell [lrange [split [string map {\\| \x01} $line] |] 1 end-1] {
+        string map {\x01 |} [string trim $cell]
+    }]
     lassign $cells about limit worst unit where least greatest status
     if {![dict exists $row_of $about]} {
         error "table.md row '$about' is not a row of the configuration"
@@ -88,7 +102,7 @@ foreach line [split [measure::read_text [file join $folder spec table.md]] \n] {
             set view [view $netlist $row]
         }
     }
-    append text "| $about | $limit | $least | $typ | $greatest | $unit | $where | $view | $status |\n"
+    append text "| [string map {| \\|} $about] | $limit | $least | $typ | $greatest | $unit | $where | $view | $status |\n"
 }
 
 # F0 FOR EVERY CODE

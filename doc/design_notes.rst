@@ -592,6 +592,10 @@ Benches and tools
     resolution of the peak search itself (1.58239 against 1.58260 MHz at code 15, slow_hot; 1.41875
     against 1.41872 MHz at code 0, fast_cold).
 
+- **A pipe in a row's text split the datasheet's table.** The sign-off escapes it in table.md, and
+  doc/characteristics.tcl split its lines on every pipe, so the row logic_lock_error (worst
+  \|f0/target - 1\|) was not found. Fix: the script reads an escaped pipe as part of its cell and writes
+  it escaped again.
 - **make datasheet stopped at the power bench.** Run at all five corners, the power bench reported the
   power row, which the specification sets at tt alone, as missed at fast_hot (534 uW), ``signoff sim``
   exited non-zero, and xargs stopped the remaining benches and the plots. Fix: the target runs power at

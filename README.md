@@ -55,7 +55,7 @@ Turning IREF off powers the filter down, since every branch is a copy of it. A d
 then releases Z to AG through its load, and VDD and AG carry leakage only. When IREF returns, Z is back
 within 1 mV of its level in about 3 us. A tone at f0 is back within 1 % and 0.5 degrees of its final
 response in 17.5 us at most (code 15, slow_cold), once the detector's timer has run out 12 to 17 us
-after IREF returns (CI run of commit 3ba81a7, below). The datasheet gives the figures at every corner.
+after IREF returns (CI run of commit b41c3fc, below). The datasheet gives the figures at every corner.
 
 The filter carries about 40 Ohm of its own (RAG) between the AG pin and the core, C2 and R2, because
 f0 depends on the impedance in series with M1's source. The benches drive AG through 10 Ohm.
@@ -66,7 +66,7 @@ the model.
 
 ## Results
 
-Every figure below is from the run of `bash .ci/run` on a clean clone on 2026-12-25 (commit 3ba81a7), in
+Every figure below is from the run of `bash .ci/run` on a clean clone on 2026-12-25 (commit b41c3fc), in
 which `signoff run signoff/sylvect.toml` simulated the drawn macro sylvect extracted by `signoff extract`
 (transistors with their layout junctions, the kit's cap_cmim and rppd as drawn, and the wiring
 capacitance of core and macro). The loop bench, which opens ZSENSE, and the model bench ran the
@@ -103,18 +103,19 @@ unless its limit names one; the worst corner is given.
 | Capacitance that the macro's wiring adds at Y (own row) | at most 100 fF | 42.4 fF | both extractions | tt | parasitics |
 | Capacitance that the macro's wiring adds at X (own row) | at most 100 fF | 46.4 fF | both extractions | tt | parasitics |
 
-`signoff run signoff/sylvect.toml` ends SIGNOFF PASS, with the four planted circuit faults caught
-(faults check): an extra unit in the Y sink's MSB group (fails tuning_step, 6.30 % at fast_cold, and
+`signoff run signoff/sylvect.toml` ends SIGNOFF PASS, with the five planted faults caught (faults
+check): an extra unit in the Y sink's MSB group (fails tuning_step, 6.30 % at fast_cold, and
 model_tuning_step, 5.71 % at tt, as a second entry), a short compensation capacitor (fails
-phase_margin) and the power-down detector drawn without its leak (fails wakeup). Each fault's build
+phase_margin), the power-down detector drawn without its leak (fails wakeup), and the loop's f1 window
+driving both sources at once (fails logic_failures, 108 of 110 cases). Each fault's build
 runs `make layout`, which redraws the macro from the patched core. In the same run `signoff run
 signoff/sylvect_core.toml` ends SIGNOFF PASS (zero DRC errors in the kit's deck, an LVS match, f0 at code
 15 of 1.5824 MHz at slow_hot on the extracted core, the planted layout fault caught), and so does
 `signoff run signoff/sylvect_macro.toml`: zero DRC errors, an LVS match of 171 devices and 11 ports, the
 LEF's 11 pins and size with no metal outside a pin or obstruction, f0 at code 15 of 1.5824 MHz at
 slow_hot (least of the five corners) on the extracted macro, and the ZSENSE tie left out caught by its
-LVS. The runs write their tables to build/signoff/NAME/spec/table.md. signoff/pending is empty. The
-datasheet gives every row with its minimum, typical and maximum, f0 for every code at every corner, and
+LVS. The runs write their tables to build/signoff/NAME/spec/table.md. signoff/pending holds only the
+frequency-locked loop's later work (Open items). The datasheet gives every row with its minimum, typical and maximum, f0 for every code at every corner, and
 the power-down figures at every corner, from the same run.
 
 The 30-sample rows are new draws against the run of commit ee29408, because the extracted netlist's
@@ -302,9 +303,35 @@ product's windows (20 periods of f1 a window, 40 pairs at each code of the last 
 about 85,800 cycles, 3.4 ms at 25.46 MHz (fll_logic bench). With EN low the loop does nothing, and the
 pins set the code as before.
 
-Results at tt, from the runs named:
+Results at tt:
 
-RESULTS_TABLE
+Every figure below is from the CI run of 2026-12-25 (`bash .ci/run` on a clean clone of commit
+b41c3fc), on transistors at tt, but the lock and balance rows, which are not run (signoff/pending).
+
+| Row (own) | Limit | Figure | Bench |
+|---|---|---|---|
+| f2 over f1 fundamental of the stimulus into 3 kOhm, less 2, code 15, DVDD 1.08, 1.2 and 1.32 V | within 0.04 % | 0.028 % at 1.08 V (0.027 % at 1.2 and 1.32 V) | stimulus |
+| Detector: equal tones at f1 and f2 with +-20 mV DC at Z, residual as a share of one window | within 0.1 % | 0.079 % | detector |
+| 3 sigma of the last decision in f0, from Z's noise at the product's windows, worst of codes 0, 8, 15 | at most 0.3 % | 0.290 % (code 15; one short decision 0.87 %) | decision_noise |
+| Failed cases of the logic's testbench, 110 cases | 0 | 0 | fll_logic |
+| Worst locked f0 against the target, targets across the range, with the comparator model's noise | within 3 % | 2.29 % (89 locks at the nearest code, 10 one code off) | fll_logic |
+| VDD current of the loop, idle after reset, EN high, CLK running | at most 0.1 uA | 0.008 uA | idle |
+| Current into IIN with DVDD absent | at most 10 pA | 1.65 pA | idle |
+| Current into IIN after CLK stops mid-search (the stimulus ran at 0.70 uA rms and let go 1.9 us after the last edge) | at most 10 pA | 1.65 pA | idle |
+| Change of the code at the macro's pins after CLK stops mid-search | 0 | 0 (code 8 held) | idle |
+| Wake-up by a tone at f0 after IREF returns over 50 us, from the end of the ramp, code 15, every corner (extracted macro) | at most 30 us | 21.5 us (slow_hot) | wake_response |
+| Lock at 1.5 MHz with CAL raised with IREF's return | within 3 % | not run | lock |
+| One decision each side of f0, code 8, target f0 x (1 -+ 1 %) | both correct | not run to the end | balance |
+
+The balance point lies 0.16 % (code 0), 0.25 % (code 8) and 0.41 % (code 15) below the BP peak, and the
+ratio of the two BP magnitudes moves by 0.43, 0.31 and 0.24 % per 1 % of f0 there (decision_noise
+bench). The benches shorten only what a noiseless bench allows: the stimulus and detector benches drive
+their control lines from stand-in pulses through the loop's own CMOS stages, the lock and balance
+benches run the RTL with windows of 2 periods of f1 (sylvect_fll_bench, fll_fixed_8), and the idle bench
+runs it with READY waited for 24 cycles and 2 periods after each code change (sylvect_fll_quick, see
+`make rtl` under Use). The logic's testbench runs the product's windows. With the clock
+stopped before DONE the loop draws about 3 uA from VDD (its active level stays high), so a receiver that
+stops the clock mid-calibration should pulse RSTN.
 
 What is not built yet stands in signoff/pending: the loop's corners and mismatch, the lock on
 transistors in CI and at 1.45 and 1.55 MHz, the balance at codes 0 and 15, the logic through the kit's
@@ -389,14 +416,12 @@ OpenROAD flow, and the loop drawn into the macro with its pins.
 
 ## CI time
 
-A whole `bash .ci/run` on a clean clone, with an empty HOME, took 1463 s (24 minutes) on this 8-core
-machine (2026-12-25, 00:26 to 00:50 UTC, commit 3ba81a7), under the 30 minutes that CI is held to. Of
-that, `signoff run signoff/sylvect.toml` spent 958 s on its rows at five corners, four 30-sample rows,
-the model bench and the parasitics bench, on the extracted macro and core, and 228 s on the four
-circuit faults; `signoff run signoff/sylvect_core.toml` 142 s on DRC, LVS, extraction, f0 at code 15
-at five corners and the layout fault; and `signoff run signoff/sylvect_macro.toml` 119 s on the same
-for the macro, its LEF and its fault (the times that each prints for its checks). The three
-configurations ended SIGNOFF PASS, and the results above are that run's figures. The wake-up response
-bench added about 3.5 minutes of CPU a corner. The run before it (commit bc685af) took 1180 s, of which
-662 s on the rows of sylvect.toml, and the same tree at commit 64a1659 took 1122 s, so two runs of
-the same work differed by about 5 %.
+A whole `bash .ci/run` on a clean clone, with an empty HOME, took 1793 s (29.9 minutes) on this 8-core
+machine (2026-12-25, 03:57 to 04:27 UTC, commit b41c3fc), just under the 30 minutes that CI is held to.
+Of that, `signoff run signoff/sylvect.toml` spent 1233 s on its rows and 306 s on the five faults;
+`signoff run signoff/sylvect_core.toml` about 137 s and `signoff run signoff/sylvect_macro.toml` about
+107 s (the times that each prints for its checks). The three configurations ended SIGNOFF PASS. The
+loop's benches added 275 s to the rows against the run before (commit 3ba81a7, 1463 s in all, 958 s on
+the rows), most of it the idle bench, a single run of about 9 minutes of CPU that finished last, and
+the loop's fault added 78 s. Earlier clean-clone runs of the same work differed by about 5 %, so the
+next change to CI must take time out first; the idle bench's search is the first to shorten.

@@ -156,7 +156,7 @@ IREF, so the source should sink 25 uA.
 ## Electrical characteristics
 
 <!-- begin characteristics, written by doc/characteristics.tcl -->
-Written by doc/characteristics.tcl from the CI run of 2026-12-25 (bash .ci/run on a clean clone of commit 3ba81a7). Min and max are over the corners and samples of
+Written by doc/characteristics.tcl from the CI run of 2026-12-25 (bash .ci/run on a clean clone of commit b41c3fc). Min and max are over the corners and samples of
 each row, typ is the tt figure (none for a row of mismatch samples), and the view is the netlist that
 was simulated.
 
@@ -187,6 +187,16 @@ was simulated.
 | time from the start of IREF's return until Z stays within 1 mV of its operating level | at most 20 | 2.9436 | 3.1487 | 3.4619 | us | slow_hot | extracted | met |
 | time from the start of IREF's return, after IREF off from the operating point, until a 20 mVpp tone at f0 reads at Z within 1 % in amplitude and 0.5 degrees in phase of its response 30 us on, worse of codes 0 and 15 | at most 20 | 5.75 | 15.25 | 17.5 | us | slow_cold | extracted | met |
 | as wakeup_response, from the end of a 10 us supply ramp; the bench reads 25 us, and a response still out then reads as 100 us | at most 50 | 3.5 | 5.75 | 9.25 | us | slow_cold | extracted | met |
+| f2 fundamental of the stimulus into 3 kOhm over its f1 fundamental, less 2, at code 15 | at most 0.04 | 0.027364 |  | 0.02808 | % | tt dvdd=1.08 | loop schematic | met |
+| integrator output after equal tones at f1 and f2, as a share of the f1 window's, worse of +-20 mV DC at Z | at most 0.1 | 0.078851 | 0.078851 | 0.078851 | % | tt | loop schematic | met |
+| 3 sigma of the last decision in f0, from Z's noise density (.noise) at both tones and the product's windows, worst of codes 0, 8 and 15 | at most 0.3 | 0.29042 | 0.29042 | 0.29042 | % | tt | extracted | met |
+| failed cases of the logic's testbench: every target across the range and beyond, CAL with READY low, READY falling, CLK stopping, RSTN, unknown outputs | at most 0 | 0 | 0 | 0 |  | tt | RTL | met |
+| worst \|f0(locked code)/target - 1\| over targets within the tuning range, with the comparator model's decision noise | at most 3 | 2.2859 | 2.2859 | 2.2859 | % | tt | RTL | met |
+| VDD current of the loop alone, idle after reset with EN high and CLK running | at most 0.1 | 0.0080911 | 0.0080911 | 0.0080911 | uA | tt | loop schematic | met |
+| magnitude of the loop's current into IIN with DVDD absent and VDD, EN and CLK present | at most 10 | 1.6503 | 1.6503 | 1.6503 | pA | tt | loop schematic | met |
+| magnitude of the loop's current into IIN 5 us after CLK stops mid-search | at most 10 | 1.6503 | 1.6503 | 1.6503 | pA | tt | loop schematic | met |
+| change of the code at the macro's pins after CLK stops mid-search | at most 0 | 0 | 0 | 0 |  | tt | loop schematic | met |
+| as wakeup_response at code 15, with IREF returning over 50 us, read from the end of its ramp | at most 30 | 5 | 12.5 | 21.5 | us | slow_hot | extracted | met |
 | capacitance at Y in the extracted macro less that in the extracted core | at most 100 | 42.433 | 42.433 | 42.433 | fF | tt | extracted | met |
 | capacitance at X in the extracted macro less that in the extracted core | at most 100 | 46.366 | 46.366 | 46.366 | fF | tt | extracted | met |
 
@@ -341,7 +351,7 @@ both to 1 mV and by the tone, each the worse of codes 0 and 15. It holds start-u
 these rows are in the electrical characteristics above, and every corner below.
 
 <!-- begin power-down, written by doc/characteristics.tcl -->
-Written by doc/characteristics.tcl from the CI run of 2026-12-25 (bash .ci/run on a clean clone of commit 3ba81a7), extracted. Each cell gives code 0 / code 15.
+Written by doc/characteristics.tcl from the CI run of 2026-12-25 (bash .ci/run on a clean clone of commit b41c3fc), extracted. Each cell gives code 0 / code 15.
 
 | Corner | VDD current off (uA) | AG current off (uA) | Z - AG off (mV) | Wake-up to 1 mV (us) | HOLD falls (us) | Wake-up, tone at f0 (us) | Start-up to 1 mV (us) | Start-up, tone at f0 (us) |
 |---|---|---|---|---|---|---|---|---|
@@ -352,6 +362,12 @@ Written by doc/characteristics.tcl from the CI run of 2026-12-25 (bash .ci/run o
 | fast_cold | 0.057 / 0.082 | 0.021 / 0.033 | +0.22 / +0.22 | 2.65 / 2.94 | 15.9 / 15.9 | 5.50 / 17.00 | 0.84 / 0.89 | 2.25 / 7.00 |
 
 <!-- end power-down -->
+
+The wake-up figures above hold for IREF returning within 1 us, as in the bench. HOLD is timed from the
+bias diode, so a slower return ends it before IREF is back. With IREF returning over 50 us the tone at
+code 15 is back 12.5 us (tt), 12.5 us (slow_cold), 11.0 us (fast_hot), 21.5 us (slow_hot) and 5.0 us
+(fast_cold) after the end of the ramp (own row wakeup_slow_iref, at most 30 us, same CI run). A receiver
+whose IREF rises slowly should count from the end of its rise.
 
 At slow_cold and fast_cold ngspice finds the operating point with IREF off only by its transient
 fallback, since the off state leaves some nodes at high impedance, and the sign-off notes it for the
@@ -432,7 +448,7 @@ model_reversals of the table below are those figures.
 The parameters at each corner:
 
 <!-- begin model parameters, written by doc/characteristics.tcl -->
-Written by doc/characteristics.tcl from the CI run of 2026-12-25 (bash .ci/run on a clean clone of commit 3ba81a7), fitted by its model bench (bench/model.tcl) at each
+Written by doc/characteristics.tcl from the CI run of 2026-12-25 (bash .ci/run on a clean clone of commit b41c3fc), fitted by its model bench (bench/model.tcl) at each
 corner.
 
 | Parameter | tt | slow_cold | fast_hot | slow_hot | fast_cold |
