@@ -59,10 +59,10 @@ build/rtl/sylvect_fll_quick: $(RTL)
 # Outside CI. One lock of the filter with its loop, and one decision each side of f0 at code 8, on the
 # schematic: a clocked loop around the extracted macro runs about five times slower still.
 .PHONY: lock balance
-lock: rtl $(ARRAYS)
+lock: layout rtl $(ARRAYS)
 	signoff sim signoff/sylvect.toml lock --corner tt --schematic -j 1 --out build/signoff/lock
 
-balance: build/rtl/fll_fixed_8 $(ARRAYS)
+balance: layout build/rtl/fll_fixed_8 $(ARRAYS)
 	signoff sim signoff/sylvect.toml balance --corner tt --schematic --at side=-1,1 -j 2 --out build/signoff/balance
 
 # Outside CI: decisions back to back at a fixed code, for the balance bench
