@@ -27,6 +27,7 @@ Vside sidenode 0 dc {side}
 * The integrator's output is read just before the strobe, and DECISION after it.
 save targetnode xdut.xloop.strobel xdut.xloop.decisionl xdut.xloop.vop xdut.xloop.von
 tran 0.1n 14u 0 5n
+write balance.raw targetnode xdut.xloop.strobel xdut.xloop.decisionl xdut.xloop.vop xdut.xloop.von
 let target_mhz = -1
 let strobe_at = -1
 meas tran target_mhz find v(targetnode) at=1u
@@ -39,7 +40,8 @@ let before = strobe_at - 5n
 let after = strobe_at + 300n
 let output = 1e30
 let decided = -1
-meas tran output find v(xdut.xloop.vop,xdut.xloop.von) at=$&before
+let difference = v(xdut.xloop.vop) - v(xdut.xloop.von)
+meas tran output find difference at=$&before
 meas tran decided find v(xdut.xloop.decisionl) at=$&after
 if output eq 1e30 or decided lt 0
   echo "Error: decision not read"

@@ -502,6 +502,12 @@ Logic and integration:
   which would take hours around the schematic filter and more around the extracted macro. Fix so far:
   the idle bench runs 9 us with under 3 us of search, the stimulus bench runs its three DVDD levels as
   separate runs, and the lock and balance benches run outside CI (signoff/pending).
+- **The balance bench's first whole run gave no figure.** Both sides ran their 14 us transient on the
+  schematic (about 50 minutes of CPU each), and then the measure of the integrator's output named the
+  differential vector v(xdut.xloop.vop,xdut.xloop.von), which the measure did not find ("no such
+  vector") although both nodes were saved, so both runs ended with an error and nothing kept. Fix: the difference is a vector of its own,
+  and the deck writes its saved nodes to a raw file in its run folder right after the transient, as the
+  lock deck does. It has not been run again.
 - **The VDD current with the clock stopped mid-search is about 3 uA** (idle bench, tt), since the logic's
   active level stays high with no clock: READY's detector stays biased and the shifters of the high
   lines draw through their hold devices. The stimulus lets go of IIN 1.9 us after the last edge and the

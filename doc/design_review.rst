@@ -356,7 +356,7 @@ at the typical corner, and each row below names what covers it there.
      - serious
      - The loop balances the BP magnitude at f_T/sqrt(2) against sqrt(2) f_T.
      - decision_noise bench: the balance lies 0.16 to 0.41 % (CI run of commit b41c3fc) below f0 at codes 0, 8 and 15 (AC of the
-       extracted macro, tt); balance bench at code 8: built and run by hand on the schematic, outside CI (signoff/pending)
+       extracted macro, tt); balance bench at code 8: built, but its one whole run on the schematic gave no figure (design notes; signoff/pending)
    * - 33
      - A fixed error in the stimulus pulses moves the lock by 0.19 % of the ratio per ns, with shifter
        delays that differ by edge, corner and DVDD.

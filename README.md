@@ -306,7 +306,7 @@ pins set the code as before.
 Results at tt:
 
 Every figure below is from the CI run of 2026-12-25 (`bash .ci/run` on a clean clone of commit
-b41c3fc), on transistors at tt, but the lock and balance rows, which are not run (signoff/pending).
+b41c3fc), on transistors at tt, but the lock and balance rows, which have no figure (signoff/pending).
 
 | Row (own) | Limit | Figure | Bench |
 |---|---|---|---|
@@ -321,7 +321,7 @@ b41c3fc), on transistors at tt, but the lock and balance rows, which are not run
 | Change of the code at the macro's pins after CLK stops mid-search | 0 | 0 (code 8 held) | idle |
 | Wake-up by a tone at f0 after IREF returns over 50 us, from the end of the ramp, code 15, every corner (extracted macro) | at most 30 us | 21.5 us (slow_hot) | wake_response |
 | Lock at 1.5 MHz with CAL raised with IREF's return | within 3 % | not run | lock |
-| One decision each side of f0, code 8, target f0 x (1 -+ 1 %) | both correct | not run to the end | balance |
+| One decision each side of f0, code 8, target f0 x (1 -+ 1 %) | both correct | no figure: its one run ended on a measure since mended | balance |
 
 The balance point lies 0.16 % (code 0), 0.25 % (code 8) and 0.41 % (code 15) below the BP peak, and the
 ratio of the two BP magnitudes moves by 0.43, 0.31 and 0.24 % per 1 % of f0 there (decision_noise
@@ -334,7 +334,8 @@ stopped before DONE the loop draws about 3 uA from VDD (its active level stays h
 stops the clock mid-calibration should pulse RSTN.
 
 What is not built yet stands in signoff/pending: the loop's corners and mismatch, the lock on
-transistors in CI and at 1.45 and 1.55 MHz, the balance at codes 0 and 15, the logic through the kit's
+transistors in CI and at 1.45 and 1.55 MHz, the balance (no figure yet at code 8, codes 0 and 15 not
+built), the logic through the kit's
 OpenROAD flow, and the loop drawn into the macro.
 
 ## Origin of the technique
@@ -410,7 +411,7 @@ transistors' over the 16 codes (row model_f0), and `make sweeps` runs the long T
 signoff/pending lists every row, part and fault that is not met or not built yet, each with its reason,
 and `make test` prints it. Every row of the three configurations is met. What stands open is the
 frequency-locked loop's later work: its corners and mismatch, the lock on transistors in CI and at
-1.45 and 1.55 MHz, the balance at codes 0 and 15, the stimulus ratio at code 0 (0.048 % in a hand run,
+1.45 and 1.55 MHz, the balance (no figure yet), the stimulus ratio at code 0 (0.048 % in a hand run,
 against 0.04 %), the idle current after a lock at a code with bits set, the logic through the kit's
 OpenROAD flow, and the loop drawn into the macro with its pins.
 
@@ -424,4 +425,7 @@ Of that, `signoff run signoff/sylvect.toml` spent 1233 s on its rows and 306 s o
 loop's benches added 275 s to the rows against the run before (commit 3ba81a7, 1463 s in all, 958 s on
 the rows), most of it the idle bench, a single run of about 9 minutes of CPU that finished last, and
 the loop's fault added 78 s. Earlier clean-clone runs of the same work differed by about 5 %, so the
-next change to CI must take time out first; the idle bench's search is the first to shorten.
+next change to CI must take time out first; the idle bench's search is the first to shorten. A second
+clean-clone run, of commit 8a3e0d8 (the documents and two make targets outside CI added), also ended
+green with the three configurations SIGNOFF PASS, in 2198 s, while two balance simulations outside CI
+shared the eight cores with it, so its time is no measure of CI's.
