@@ -6,8 +6,8 @@ Xdut vdd 0 ag iref d3 d2 d1 d0 vin iin z sylvect
 .control
 * A 20 mVpp tone at the operating f0 runs into VIN all through. Z is correlated with it over windows of
 * two whole periods, and each window's response is compared with the last one of the run, 30 us after
-* the event (60 us after a slow return of IREF). A window is back when its amplitude is within 1 % and its phase within 0.5 degrees of that
-* final response. The figure is the end of the last window that is not back, from the start of IREF's
+* the event (60 us after a slow return of IREF). A window is back when its amplitude is within 1 % and
+* its phase within 0.5 degrees of that final response. The figure is the end of the last window that is not back, from the start of IREF's
 * return, from the end of the supply ramp, or from the end of IREF's slow return. A window still out in the
 * last 5 us, or a final response that still moves, reads as 100 us.
 save z

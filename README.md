@@ -255,7 +255,7 @@ on Metal5 (M2.e, M3.e and M5.e, at least 0.24 um), with no space below 6 um besi
 
 The loop sets the code against a reference clock, so that a receiver gives Sylvect a clock instead of
 running a tuning loop of its own. It balances the BP magnitude at f1 = f_T/sqrt(2) against
-f2 = sqrt(2) f_T, which lies 0.16 to 0.41 % below the BP peak at tt (decision_noise bench). Two matched
+f2 = sqrt(2) f_T, which lies 0.16 to 0.41 % below the BP peak at tt (decision_noise bench, CI run of commit b41c3fc). Two matched
 current sources drive three-level waves into IIN (+I for 120 degrees, zero for 60, -I for 120, zero for
 60), each alone for half of the f1 window and both together in the f2 window, so that the factor 2
 between the two stimuli is exact to first order in their mismatch. They scale with the code as the Y
@@ -282,7 +282,7 @@ through ngspice's d_cosim, with the level shifters and everything after them on 
 | sylvect_detector | circuit/detector.spice | AC coupling from Z and AG, Gilbert-cell power detector |
 | sylvect_integrator | circuit/integrator.spice | chopped fully differential integrator, 2 x 0.49 pF |
 | sylvect_comparator | circuit/comparator.spice | clocked latch and a holding latch for DECISION |
-| sylvect_ready | circuit/ready.spice | READY: IREF present and VDD above about 2.4 V, biased only while active |
+| sylvect_ready | circuit/ready.spice | READY: IREF present and VDD good (the threshold read 2.4 V at tt in a scratch deck outside the project; no bench holds it yet), biased only while active |
 | sylvect_code_select | circuit/code_select.spice | a latch for the loop's code and the two-way select in front of D3 to D0 |
 
 | Pin of sylvect_tuned | Function | Level |
@@ -300,7 +300,7 @@ until READY has been high for 792 clock cycles (30 us at 26.4 MHz), searches, an
 code held in a 3.3 V latch, which keeps it if DVDD or CLK goes away. The clock may then stop. If READY
 falls during a search, the logic puts back the code held before CAL and DONE stays low. With the
 product's windows (20 periods of f1 a window, 40 pairs at each code of the last decision) a lock takes
-about 85,800 cycles, 3.4 ms at 25.46 MHz (fll_logic bench). With EN low the loop does nothing, and the
+about 85,800 cycles, 3.4 ms at 25.46 MHz (fll_logic bench in the CI run of commit b41c3fc). With EN low the loop does nothing, and the
 pins set the code as before.
 
 Results at tt:
