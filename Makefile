@@ -56,14 +56,30 @@ build/rtl/sylvect_fll_quick: $(RTL)
 	iverilog -g2012 -s sylvect_fll_cosim -P sylvect_fll_cosim.WINDOW=2 -P sylvect_fll_cosim.PAIRS=2 \
 		-P sylvect_fll_cosim.READY_WAIT=24 -P sylvect_fll_cosim.WAIT_STEP=0 -o $@ $(RTL)
 
-# Outside CI. One lock of the filter with its loop, and one decision each side of f0 at code 8, on the
-# schematic: a clocked loop around the extracted macro runs about five times slower still.
+# Outside CI. Locks of the filter with its loop at three targets, and one decision each side of f0 at
+# codes 0, 8 and 15, on the schematic: a clocked loop around the extracted macro runs about five times
+# slower still.
 .PHONY: lock balance
 lock: layout rtl $(ARRAYS)
-	signoff sim signoff/sylvect.toml lock --corner tt --schematic -j 1 --out build/signoff/lock
+	signoff sim signoff/sylvect.toml lock --corner tt --schematic --at target=1.45e6,1.5e6,1.55e6 -j 3 \
+		--out build/signoff/lock
 
-balance: layout build/rtl/fll_fixed_8 $(ARRAYS)
-	signoff sim signoff/sylvect.toml balance --corner tt --schematic --at side=-1,1 -j 2 --out build/signoff/balance
+balance: layout build/rtl/fll_fixed_0 build/rtl/fll_fixed_8 build/rtl/fll_fixed_15 $(ARRAYS)
+	for code in 0 8 15; do \
+		signoff sim signoff/sylvect.toml balance_code$$code --corner tt --schematic --at side=-1,1 -j 2 \
+			--out build/signoff/balance_code$$code || exit 1; \
+	done
+
+# Outside CI. The tune bench at every corner and the coverage benches at their rows' corners and
+# samples, on sylvect_tuned with the loop idle in place.
+.PHONY: tuned
+tuned: layout rtl $(ARRAYS)
+	signoff sim signoff/sylvect.toml tune_tuned --corner tt,slow_cold,fast_hot,slow_hot,fast_cold -j 5 \
+		--out build/signoff/tune_tuned
+	signoff sim signoff/sylvect.toml cover_tuned_code0 --corner fast_cold --samples 30 -j 8 \
+		--out build/signoff/cover_tuned_code0
+	signoff sim signoff/sylvect.toml cover_tuned_code15 --corner slow_hot --samples 30 -j 8 \
+		--out build/signoff/cover_tuned_code15
 
 # Outside CI: decisions back to back at a fixed code, for the balance bench
 build/rtl/fll_fixed_%: $(RTL) bench/fll_fixed_cosim.sv

@@ -38,7 +38,9 @@ let stop_at = 5n + 140/(12*sqrt(2)*1.5e6)
 let code = (v(c3) gt 1.65)*8 + (v(c2) gt 1.65)*4 + (v(c1) gt 1.65)*2 + (v(c0) gt 1.65)
 
 * IDLE AFTER RESET
-* After DONE the logic is in the same state, with active low and the stimulus off.
+* This stands for idle after DONE too, since the logic then has active low, the stimulus off and its
+* code lines parked low. Only the select latch differs, holding the locked code after DONE, and this
+* CMOS latch is not simulated at a nonzero code here.
 let loop_ua = 1e30
 let iin_na = 1e30
 meas tran loop_ua avg vddloop#branch from=1u to=1.5u

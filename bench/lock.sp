@@ -10,15 +10,19 @@ Xdut vdd 0 ag iref d3 d2 d1 d0 vin iin z dvdd 0 clk rstn cal en done sylvect_tun
 .model sylvect_fll_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sylvect_fll_bench"]
 
 * The loop's held nodes (coupling capacitors between resets, latches) have no DC path, so every node
-* gets 1 TOhm to ground for the operating point to exist.
-.option rshunt=1e12
+* gets 1 TOhm to ground for the operating point to exist. KLU solves the loop and the filter in about half
+* the time of the default solver, and reltol 1e-3 (against the project's 1e-4) halves the timepoints: a
+* lock is about 150 us of a clocked circuit, some 2 hours of CPU even so. The decisions compare the two
+* tones' powers, which differ by several per cent at 1 % from the balance, far above what reltol 1e-3
+* moves.
+.option rshunt=1e12 klu reltol=1e-3
 
 * IREF off from the operating point and back at CAL's edge, the pins at code 0 and EN high, so the
 * filter runs at the loop's code from the first window on. A 20 mVpp tone at the target enters VIN 8 us
 * before the end. The logic in Icarus runs in the first analysis of an ngspice process alone, so these
 * settings are parameters and not alterparam.
 .param iref_first=0 iref_stop=0.5u iref_restart=2u cal_at=2u code=0
-.param target=1.5meg tone1=1.5meg vin1=10m tone_delay=142u
+.param target=1.5meg tone1={target} vin1=10m tone_delay=142u
 Vtarget targetnode 0 dc {target/1meg}
 
 .control

@@ -1,4 +1,4 @@
-Sylvect stimulus bench: f2 and f1 fundamentals of the loop's stimulus into a resistor, DVDD 1.08 to 1.32 V
+Sylvect stimulus bench: f2 and f1 fundamentals into a resistor, codes 0 and 15, DVDD 1.08 to 1.32 V
 .include $ROOT/circuit/level_shift.spice
 .include $ROOT/circuit/loop_enable.spice
 .include $ROOT/circuit/retime.spice
@@ -89,47 +89,61 @@ Viin iin iinr 0
 Rload iinr ag 3k
 
 .control
-let tclk = 1/25.46e6
-let clk_start = 10n
-let f2_start = 36
-let f1_start = 96
-let f2_hz = 1/(12*tclk)
-let f1_hz = 1/(24*tclk)
-let f2_from = clk_start + (f2_start + 12 + 0.5)*tclk
-let f2_to = f2_from + 48*tclk
-let f1_from = clk_start + (f1_start + 0.5)*tclk
-let f1_to = f1_from + 48*tclk
-let run_end = clk_start + (f1_start + 49)*tclk
-* One supply level a run: the row sets DVDD to 1.08, 1.2 and 1.32 V.
-save iinr ag on
+* One supply level a run: the row sets DVDD to 1.08, 1.2 and 1.32 V. Both ends of the code range run in
+* turn: the switches' charge weighs most against the sources at code 0, and IIN swings most at code 15.
+set worst = 0
+foreach code 0 15
+  alterparam code = $code
+  reset
+  save iinr ag on
+  let run_end = 10n + (96 + 49)/25.46e6
 * A 1 ns step ceiling keeps the trapezoidal error of the correlation near 1e-5 at f2.
-tran 1n $&run_end 0 1n
-let vr = v(iinr) - v(ag)
-let c2w = vr*cos(2*pi*f2_hz*time)
-let s2w = vr*sin(2*pi*f2_hz*time)
-let c1w = vr*cos(2*pi*f1_hz*time)
-let s1w = vr*sin(2*pi*f1_hz*time)
-let c2 = 1e30
-let s2 = 1e30
-let c1 = 1e30
-let s1 = 1e30
-meas tran c2 integ c2w from=$&f2_from to=$&f2_to
-meas tran s2 integ s2w from=$&f2_from to=$&f2_to
-meas tran c1 integ c1w from=$&f1_from to=$&f1_to
-meas tran s1 integ s1w from=$&f1_from to=$&f1_to
-let on_min = 0
-meas tran on_min min v(on) from=$&f2_from to=$&f1_to
-if c2 eq 1e30 or s2 eq 1e30 or c1 eq 1e30 or s1 eq 1e30 or on_min lt 3
-  echo "Error: no fundamental, or ON not high through the windows"
-  quit 1
+  tran 1n $&run_end 0 1n
+
+* WINDOWS
+  let tclk = 1/25.46e6
+  let clk_start = 10n
+  let f2_start = 36
+  let f1_start = 96
+  let f2_hz = 1/(12*tclk)
+  let f1_hz = 1/(24*tclk)
+  let f2_from = clk_start + (f2_start + 12 + 0.5)*tclk
+  let f2_to = f2_from + 48*tclk
+  let f1_from = clk_start + (f1_start + 0.5)*tclk
+  let f1_to = f1_from + 48*tclk
+
+* FUNDAMENTALS
+  let vr = v(iinr) - v(ag)
+  let c2w = vr*cos(2*pi*f2_hz*time)
+  let s2w = vr*sin(2*pi*f2_hz*time)
+  let c1w = vr*cos(2*pi*f1_hz*time)
+  let s1w = vr*sin(2*pi*f1_hz*time)
+  let c2 = 1e30
+  let s2 = 1e30
+  let c1 = 1e30
+  let s1 = 1e30
+  meas tran c2 integ c2w from=$&f2_from to=$&f2_to
+  meas tran s2 integ s2w from=$&f2_from to=$&f2_to
+  meas tran c1 integ c1w from=$&f1_from to=$&f1_to
+  meas tran s1 integ s1w from=$&f1_from to=$&f1_to
+  let on_min = 0
+  meas tran on_min min v(on) from=$&f2_from to=$&f1_to
+  if c2 eq 1e30 or s2 eq 1e30 or c1 eq 1e30 or s1 eq 1e30 or on_min lt 3
+    echo "Error: no fundamental, or ON not high through the windows, at code $code"
+    quit 1
+  end
+  let ratio = sqrt(c2^2 + s2^2)/sqrt(c1^2 + s1^2)
+  let f2_mv = sqrt(c2^2 + s2^2)*2/(f2_to - f2_from)*1e3
+  let f1_mv = sqrt(c1^2 + s1^2)*2/(f1_to - f1_from)*1e3
+  let ratio_error = abs(ratio/2 - 1)*100
+  echo "ratio_code{$code} = $&ratio"
+  echo "f2_code{$code}_mv = $&f2_mv"
+  echo "f1_code{$code}_mv = $&f1_mv"
+  echo "ratio_error_code{$code}_pct = $&ratio_error"
+  if ratio_error gt $worst
+    set worst = $&ratio_error
+  end
 end
-let ratio = sqrt(c2^2 + s2^2)/sqrt(c1^2 + s1^2)
-let f2_mv = sqrt(c2^2 + s2^2)*2/(f2_to - f2_from)*1e3
-let f1_mv = sqrt(c1^2 + s1^2)*2/(f1_to - f1_from)*1e3
-let ratio_error = abs(ratio/2 - 1)*100
-echo "ratio = $&ratio"
-echo "f2_mv = $&f2_mv"
-echo "f1_mv = $&f1_mv"
-echo "ratio_error_pct = $&ratio_error"
+echo "ratio_error_pct = $worst"
 .endc
 .end

@@ -47,16 +47,17 @@ XNA SNA NGATE VSS VSS sg13_hv_nmos w=2.5u l=10u
 XNB SNB NGATE VSS VSS sg13_hv_nmos w=2.5u l=10u
 
 * SWITCH DRIVERS
-* Each switch closes fast and opens slowly, so that a pair always makes before it breaks and the source
-* node stays near AG through every edge. ON low opens the IIN switches and closes the AG switches.
-XDAPI GAPI QAP ON VDD VSS sylvect_nand2 wp=0.4u wn=2.4u
-XDAPG GAPG QBAP ONB VDD VSS sylvect_nor2 wp=0.8u wn=1u
-XDANI GANI QBAN ONB VDD VSS sylvect_nor2 wp=4u wn=0.3u
-XDANG GANG QAN ON VDD VSS sylvect_nand2 wp=2u wn=0.6u
-XDBPI GBPI QBP ON VDD VSS sylvect_nand2 wp=0.4u wn=2.4u
-XDBPG GBPG QBBP ONB VDD VSS sylvect_nor2 wp=0.8u wn=1u
-XDBNI GBNI QBBN ONB VDD VSS sylvect_nor2 wp=4u wn=0.3u
-XDBNG GBNG QBN ON VDD VSS sylvect_nand2 wp=2u wn=0.6u
+* The two gates of a pair are cross-coupled, so that a switch opens only once its partner's gate has
+* closed the partner, and the make-before-break overlap (about 0.1 ns at tt) is the same at both ends
+* of a pulse. ON low opens the IIN switches and closes the AG switches.
+XDAPI GAPI QAP GAPG ON VDD VSS sylvect_drive_p
+XDAPG GAPG QBAP GAPI VDD VDD VSS sylvect_drive_p
+XDANI GANI QBAN GANG ONB VDD VSS sylvect_drive_n
+XDANG GANG QAN GANI VSS VDD VSS sylvect_drive_n
+XDBPI GBPI QBP GBPG ON VDD VSS sylvect_drive_p
+XDBPG GBPG QBBP GBPI VDD VDD VSS sylvect_drive_p
+XDBNI GBNI QBBN GBNG ONB VDD VSS sylvect_drive_n
+XDBNG GBNG QBN GBNI VSS VDD VSS sylvect_drive_n
 
 * STEERING
 XSAPI IIN GAPI SPA VDD sg13_hv_pmos w=0.5u l=0.45u
@@ -80,17 +81,26 @@ Cwire_snb SNB VSS 2f
 Cwire_clkhb CLKHB VSS 8f
 .ends
 
-.subckt sylvect_nand2 OUT A B VDD VSS wp=1.5u wn=1.2u
-XPA OUT A VDD VDD sg13_hv_pmos w={wp} l=0.45u
-XPB OUT B VDD VDD sg13_hv_pmos w={wp} l=0.45u
-XNA OUT A MID VSS sg13_hv_nmos w={wn} l=0.45u
-XNB MID B VSS VSS sg13_hv_nmos w={wn} l=0.45u
+* Gate of an NMOS switch: OUT = not(IN and PARTNER, or OPEN). The strong pull-up closes the switch fast.
+* The weak stack opens it slowly, and only once PARTNER is high (about 3.0 V when OUT starts to fall, at
+* tt), so the partner is closed first. An AG switch's gate ties OPEN to VSS, so that both gates of a pair
+* have the same stacks.
+.subckt sylvect_drive_n OUT IN PARTNER OPEN VDD VSS
+XPOPEN MIDP OPEN VDD VDD sg13_hv_pmos w=4u l=0.45u
+XPIN OUT IN MIDP VDD sg13_hv_pmos w=2u l=0.45u
+XPPART OUT PARTNER MIDP VDD sg13_hv_pmos w=2u l=0.45u
+XNIN OUT IN MIDN VSS sg13_hv_nmos w=0.3u l=0.45u
+XNPART MIDN PARTNER VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+XNOPEN OUT OPEN VSS VSS sg13_hv_nmos w=0.3u l=0.45u
 .ends
 
-.subckt sylvect_nor2 OUT A B VDD VSS wp=3u wn=0.6u
-XPA OUT A MID VDD sg13_hv_pmos w={wp} l=0.45u
-XPB MID B VDD VDD sg13_hv_pmos w={wp} l=0.45u
-XNA OUT A VSS VSS sg13_hv_nmos w={wn} l=0.45u
-XNB OUT B VSS VSS sg13_hv_nmos w={wn} l=0.45u
+* Gate of a PMOS switch: OUT = not((IN or PARTNER) and OPENB), the mirror of the NMOS gate (PARTNER at
+* about 0.05 V when OUT starts to rise). An AG switch's gate ties OPENB to VDD.
+.subckt sylvect_drive_p OUT IN PARTNER OPENB VDD VSS
+XNOPEN MIDN OPENB VSS VSS sg13_hv_nmos w=2u l=0.45u
+XNIN OUT IN MIDN VSS sg13_hv_nmos w=1u l=0.45u
+XNPART OUT PARTNER MIDN VSS sg13_hv_nmos w=1u l=0.45u
+XPIN MIDP IN VDD VDD sg13_hv_pmos w=0.6u l=0.45u
+XPPART OUT PARTNER MIDP VDD sg13_hv_pmos w=0.6u l=0.45u
+XPOPEN OUT OPENB VDD VDD sg13_hv_pmos w=0.3u l=0.45u
 .ends
-

@@ -445,6 +445,18 @@ Stimulus, level shifters and retiming:
   between states and dumped its charge into IIN at each pulse. Fix: complementary switches.
 - **Break before make at the end of a pulse.** Symmetric drivers crossed at mid-rail, where neither
   switch conducts, for 0.15 ns. Fix: drivers that close fast and open slowly.
+- **Break before make still at two of every pulse's four edges, and the ratio 0.048 % off at code 0.**
+  The retiming flip-flop made QB with an inverter behind Q, one gate delay later, which the drivers'
+  skew did not cover: the NMOS pair broke about 0.1 ns before making at the start of every sink pulse
+  (the sink node fell 240 mV) and the PMOS pair at the end of every source pulse, a fixed charge of
+  about -0.45 fC and +0.14 fC a pulse, which weighs more as the code's current falls (0.028 % at code
+  15, 0.048 % at code 0, DVDD 1.2 V). A first fix, a slave whose two sides load from the master at
+  once, read 0.053 % at code 0, since one side took the master's weakly held node and QB rose 130 ps
+  late. Fix: both slave sides driven by full-size master inverters and held by clocked keepers (Q and
+  QB about 30 ps apart), and each switch pair's gate drivers cross-coupled so that a switch opens only
+  once its partner has closed (about 0.1 ns of overlap at both ends). Codes 0 and 15 then read 0.0006
+  to 0.0077 % at DVDD 1.08, 1.2 and 1.32 V; the stimulus bench runs both codes and takes about 340 s of
+  CPU a run. The capacitance at IIN is unchanged.
 - **Drivers on AG were slow** (body effect), and the ratio read 0.26 % low. Fix: drivers on VDD.
 - **The NMOS gate line settles about 45 clocks after ON.** Windows from clock 24 read 0.24 % low. Fix: the
   bench's windows start at clock 48. A calibration turns ON on with CAL, 30 us before its first window.
@@ -508,6 +520,31 @@ Logic and integration:
   vector") although both nodes were saved, so both runs ended with an error and nothing kept. Fix: the difference is a vector of its own,
   and the deck writes its saved nodes to a raw file in its run folder right after the transient, as the
   lock deck does. It has not been run again.
+- **Every decision on transistors went one way.** The balance bench at codes 0 and 15 read both sides
+  of f0 as "lower the code" (integrator output -0.53 and -0.52 mV at code 0, -1.14 and -1.04 mV at code
+  15, bench windows of 2 periods of f1, schematic, tt, commit 173d07d). A run that saved Z and the control
+  lines at code 0 showed equal tones at Z (2.90 and 2.86 mV) but 30 % more integrated output in the f2
+  window, with the integrator rising only in the half of each period where Z was low. The detector's
+  coupling was released at the start of the f1 window, a guard period after source A had started, so
+  the coupling capacitors took Z's instantaneous value (3.9 mV into the tone), and the squarer then read
+  (v - 3.9 mV) squared, whose constant term did not cancel between the windows. Fix: the sequencer ends
+  RESET before the guard's tone starts, so the coupling is released on Z's DC level, and the logic's
+  testbench fails a reset while a source drives (30 such errors and 109 failures with the old
+  sequencer).
+- **The balance bench missed its strobe at code 0.** Its 14 us transient, sized at code 8, ended before
+  the decision was read at the lowest target (strobe at 13.74 us). Fix: the transient's length scales with
+  the target's period.
+- **A restart's cut window read as a fault in the logic's testbench** once RESET no longer covered the
+  guard period: the cut window was judged at the edge where RESET rose, and no later reading fell inside
+  RESET to discard it. Fix: a window that ends at the edge where RESET rises counts for nothing, as one
+  cut by an abort.
+- **A latch model with no delay raced the reset in the logic's testbench.** RSTN drops active and the
+  code lines at the same moment. Fix: the model closes 3 ns after active falls, as the shifters and
+  enable gates delay ON.
+- **Each high code line cost about 100 nA in idle.** The 1.2 to 3.3 V shifter's hold device conducts
+  while its input is high, and after a lock the logic kept its code on the lines. Fix: the logic parks
+  its code lines low 4 cycles after active falls (rtl/fll_park.sv), once the 3.3 V latch has closed, and
+  puts the held code back on them in the cycle active rises.
 - **The VDD current with the clock stopped mid-search is about 3 uA** (idle bench, tt), since the logic's
   active level stays high with no clock: READY's detector stays biased and the shifters of the high
   lines draw through their hold devices. The stimulus lets go of IIN 1.9 us after the last edge and the

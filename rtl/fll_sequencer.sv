@@ -133,7 +133,9 @@ module fll_sequencer #(
     end
 
     // OUTPUTS
-    // Registered from the segment and the phase, so every output lags them by the same cycle.
+    // Registered from the segment and the phase, so every output lags them by the same cycle. Reset
+    // ends before the guard's tone starts, since the detector's coupling capacitors take Z's value at
+    // the release and a tone there would leave its instantaneous level on them.
     logic tone_f1, tone_f2, source_a, source_b, first_half;
 
     always_comb begin
@@ -157,7 +159,7 @@ module fll_sequencer #(
             integrate <= segment == WINDOW_F1 || segment == WINDOW_F2;
             chop_out <= (segment == WINDOW_F1 || segment == WINDOW_F2) && first_half;
             chop_in <= (segment == WINDOW_F1 && first_half) || (segment == WINDOW_F2 && !first_half);
-            reset <= segment == SETTLE && clear;
+            reset <= segment == SETTLE && clear && !tone_f1;
             strobe <= segment == READ && phase >= STROBE_RISE && phase < STROBE_FALL;
         end
     end

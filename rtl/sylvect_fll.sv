@@ -58,11 +58,17 @@ module sylvect_fll #(
     );
 
     // SEARCH
+    logic [3:0] search_code;
+
     fll_search #(
         .PAIRS(PAIRS), .READY_WAIT(READY_WAIT), .WAIT_BASE(WAIT_BASE), .WAIT_STEP(WAIT_STEP)
     ) search (
         .clk, .rstn, .cal(cal_sync), .ready(ready_sync), .tick, .finished, .step_code, .result,
-        .searching, .enable, .start, .wait_periods, .pairs, .two_codes, .active, .done, .code
+        .searching, .enable, .start, .wait_periods, .pairs, .two_codes, .active, .done,
+        .code(search_code)
     );
+
+    // CODE LINES
+    fll_park park (.clk, .rstn, .active, .code(search_code), .lines(code));
 
 endmodule

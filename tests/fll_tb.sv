@@ -16,6 +16,9 @@ module fll_tb;
     localparam int WINDOW_CYCLES = 24 * WINDOW;
     localparam int LOCK_LIMIT = 400000;   // cycles from CAL to done before a lock counts as hung
     localparam int IDLE_CYCLES = 200;     // cycles after done in which nothing may toggle
+    localparam int LATCH_CYCLES = 2;      // cycles after active falls with the code still on the lines
+    localparam int PARK_CYCLES = 4;       // cycles after active falls by which the lines are low
+    localparam real ON_DELAY = 3.0;       // ns from active to the latch's enable, either edge
 
     // FILTER AT TYPICAL, MHz
     real f0 [0:15];
@@ -48,6 +51,19 @@ module fll_tb;
     wire stimulus = a_pos | a_neg | b_pos | b_neg;
 
     initial forever #(HALF_PERIOD) clk = clock_running ? !clk : 1'b0;
+
+    // SELECT LATCH ON 3.3 V
+    // Transparent while the delayed active is high. The delay stands for active's shifter and the
+    // enable gates, and makes a reset, which drops active and the lines together, leave the latch at
+    // the lines' reset value.
+    logic       latch_open = 1'b0;
+    logic [3:0] latched = 'x;
+
+    always @(active) latch_open <= #(ON_DELAY) active === 1'b1;
+
+    always @(latch_open or code)
+        if (latch_open)
+            latched = code;
 
     // ERROR LOG
     int  protocol_errors = 0;
@@ -82,6 +98,44 @@ module fll_tb;
     int cycle = 0;
 
     always @(posedge clk) cycle++;
+
+    // PARKED CODE LINES
+    // Read mid-cycle. After active falls the lines keep the latch's code for LATCH_CYCLES, so that the
+    // latch has closed on it, and are low from PARK_CYCLES on. When active rises they carry the
+    // latch's code before it opens, unless the latch still holds its unknown power-up content.
+    int   park_errors = 0;
+    int   match_errors = 0;
+    int   low_cycles = 0;
+    logic was_active = 1'b0;
+
+    task automatic park_error(inout int count, input string message);
+        count++;
+        if (printed < 30) begin
+            $display("code lines at %0t ns: %s", $time / 1000.0, message);
+            printed++;
+        end
+    endtask
+
+    always @(negedge clk) begin
+        if (active === 1'b1 || !armed) begin
+            low_cycles = 0;
+            was_active = active === 1'b1;
+        end else begin
+            low_cycles++;
+            if (was_active && low_cycles <= LATCH_CYCLES && code !== latched)
+                park_error(park_errors, $sformatf("%b, %0d cycles after active fell, latch %b",
+                                                  code, low_cycles, latched));
+            if (low_cycles > PARK_CYCLES && code !== 4'd0)
+                park_error(park_errors, $sformatf("%b, %0d cycles after active fell", code,
+                                                  low_cycles));
+        end
+    end
+
+    always @(posedge active) begin
+        #(ON_DELAY / 3);
+        if (armed && ^latched !== 1'bx && code !== latched)
+            park_error(match_errors, $sformatf("%b as active rose, latch %b", code, latched));
+    end
 
     // WAVE SHAPE
     // Every pulse of a source is 4 or 8 cycles, and a + pulse is followed by a - pulse of the same
@@ -217,6 +271,8 @@ module fll_tb;
                 held_fault = "";
                 if (integrate === 1'b1)
                     protocol_error("integrate and reset together");
+                if ({a_pos, a_neg, b_pos, b_neg} !== 4'b0000)
+                    protocol_error("reset while a source drives");
             end
             if (in_window && integrate === 1'b1 && code !== held_code)
                 window_code_moved = 1'b1;
@@ -237,9 +293,10 @@ module fll_tb;
                 window_code = code;
                 window_code_moved = 1'b0;
             end else if (integrate !== 1'b1 && in_window) begin
-                // A window cut by an abort counts for nothing
+                // A window cut by an abort, or by a restart whose reset rises at the same edge,
+                // counts for nothing
                 in_window = 1'b0;
-                if (ready === 1'b1)
+                if (ready === 1'b1 && reset !== 1'b1)
                     close_window();
             end
         end
@@ -386,7 +443,8 @@ module fll_tb;
         if (taken < 0)
             return;
 
-        // Nothing toggles after done but the clock
+        // Nothing toggles after done but the clock, once the code lines have parked
+        cycles(PARK_CYCLES + 1);
         held = outputs;
         toggles = 0;
         repeat (IDLE_CYCLES) begin
@@ -406,7 +464,7 @@ module fll_tb;
         errors_at_start = protocol_errors;
         target_mhz = at_mhz;
         calibrate(taken);
-        locked = code;
+        locked = latched;
         judge(name, taken > 0 && bracketed(at_mhz, locked), errors_at_start,
               $sformatf("f_T %.4f MHz, code %0d, %0d cycles", at_mhz, locked, taken));
     endtask
@@ -482,9 +540,10 @@ module fll_tb;
             @(posedge clk);
             count++;
         end
-        if (!bracketed(target_mhz, code)) begin
+        cycles(PARK_CYCLES);
+        if (!bracketed(target_mhz, latched)) begin
             passed = 0;
-            detail = $sformatf("locked code %0d", code);
+            detail = $sformatf("latched code %0d", latched);
         end
         judge("CAL while ready is low", passed, errors_at_start, detail);
     endtask
@@ -498,7 +557,7 @@ module fll_tb;
         errors_at_start = protocol_errors;
         passed = 1;
         detail = "";
-        held_code = code;
+        held_code = latched;
         target_mhz = held_code < 8 ? 1.75 : 1.25;
         pulse_cal();
         if (in_last) begin
@@ -535,9 +594,10 @@ module fll_tb;
         set_ready(1'b1);
         repeat (READY_WAIT + 2000) begin
             @(posedge clk);
-            if (active !== 1'b0 || done !== 1'b0 || code !== held_code || stimulus !== 1'b0) begin
+            if (active !== 1'b0 || done !== 1'b0 || latched !== held_code || stimulus !== 1'b0) begin
                 passed = 0;
-                detail = "activity after the abort";
+                detail = $sformatf("activity after the abort, latched code %0d of %0d", latched,
+                                   held_code);
             end
         end
         judge(name, passed, errors_at_start, detail);
@@ -549,6 +609,7 @@ module fll_tb;
         int  errors_at_start;
         bit  passed;
         logic [14:0] held;
+        logic [3:0]  held_code;
         string detail;
         errors_at_start = protocol_errors;
         passed = 1;
@@ -559,11 +620,17 @@ module fll_tb;
         @(negedge clk);
         clock_running = 1'b0;
         held = outputs;
+        held_code = latched;
         repeat (100) begin
             #(HALF_PERIOD * 7);
             if (outputs !== held || ^outputs === 1'bx) begin
                 passed = 0;
                 detail = $sformatf("outputs moved with no clock: %b to %b", held, outputs);
+            end
+            if (latched !== held_code) begin
+                passed = 0;
+                detail = $sformatf("latched code moved with no clock: %0d to %0d", held_code,
+                                   latched);
             end
         end
         clock_running = 1'b1;
@@ -576,6 +643,7 @@ module fll_tb;
     task automatic reset_in_search();
         int  errors_at_start;
         bit  passed;
+        logic [3:0] held_code;
         string detail;
         errors_at_start = protocol_errors;
         passed = 1;
@@ -600,10 +668,11 @@ module fll_tb;
             passed = 0;
             detail = $sformatf("outputs %b in the reset", outputs);
         end
+        held_code = latched;
         #(HALF_PERIOD / 2) rstn = 1'b1;
         repeat (READY_WAIT + 3000) begin
             @(posedge clk);
-            if (outputs !== 15'd0) begin
+            if (outputs !== 15'd0 || latched !== held_code) begin
                 passed = 0;
                 detail = "a calibration began with no CAL edge after the reset";
             end
@@ -641,6 +710,10 @@ module fll_tb;
         errors_at_start = protocol_errors;
         judge("outputs known from the first reset", x_errors == 0, errors_at_start,
               $sformatf("%0d unknown output events", x_errors));
+        judge("code lines parked after every fall of active", park_errors == 0, errors_at_start,
+              $sformatf("%0d readings off", park_errors));
+        judge("code lines equal to the latch whenever active rises", match_errors == 0,
+              errors_at_start, $sformatf("%0d rises off", match_errors));
 
         $display("lock_error_0 = %0d", error_bins[0]);
         $display("lock_error_1 = %0d", error_bins[1]);

@@ -1,32 +1,26 @@
-Sylvect balance bench: one decision of the loop at code 8 with the target 1 % from f0, below it (side = -1) or above it (side = 1)
-.include $ROOT/circuit/filter.spice
-.include $ROOT/circuit/tuned.spice
-.include $ROOT/bench/fixture.spice
-.include $ROOT/bench/fll_fixture.spice
-Xdut vdd 0 ag iref d3 d2 d1 d0 vin iin z dvdd 0 clk rstn cal en done sylvect_tuned
-
-* Decisions back to back at code 8 from the loop's own phase counter and sequencer, with windows of 2
-* periods of f1, since a bench has no noise.
-.model sylvect_fll_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/fll_fixed_8"]
-
-* One side a run (--at side=-1,1), since the logic in Icarus runs in the first analysis of an ngspice
-* process alone, so these settings are parameters and not alterparam. f0_expected is code 8's f0 on the
-* schematic at tt; the deck measures f0 after the decision and judges the decision by the sign of the
+* BALANCE BENCH: ONE DECISION AT A FIXED CODE
+* Shared by the decks balance_code0.sp, balance_code8.sp and balance_code15.sp, each of which includes
+* the circuits and fixtures, sets code, f0_expected, side and the logic image, and ends with .end.
+* The logic in Icarus runs in the first analysis of an ngspice process alone, so a run takes one side
+* (--at side=-1,1) and these settings are parameters and not alterparam. f0_expected is the code's f0 on
+* the schematic at tt; the deck measures f0 after the decision and judges the decision by the sign of the
 * target's true offset from it.
-.param side=1 f0_expected=1.60415meg code=8 rstn_at=0.2u
-.param target={f0_expected*(1 + side*0.01)}
+.param target={f0_expected*(1 + side*0.01)} rstn_at=0.2u
 Vtarget targetnode 0 dc {target/1meg}
-Vside sidenode 0 dc {side}
+
+* The strobe came 13.74 us from the start with a 1.21 MHz target, and its time scales with CLK's period.
+.csparam run_stop={1.5u + 14u*1.21meg/target}
 
 * The loop's held nodes (coupling capacitors between resets, latches) have no DC path, so every node
-* gets 1 TOhm to ground for the operating point to exist.
-.option rshunt=1e12
+* gets 1 TOhm to ground for the operating point to exist. KLU and reltol 1e-3 (against the project's 1e-4)
+* take a side from about 50 to about 12 minutes of CPU.
+.option rshunt=1e12 klu reltol=1e-3
 
 .control
 * ONE DECISION AT THE TARGET
 * The integrator's output is read just before the strobe, and DECISION after it.
 save targetnode xdut.xloop.strobel xdut.xloop.decisionl xdut.xloop.vop xdut.xloop.von
-tran 0.1n 14u 0 5n
+tran 0.1n $&run_stop 0 5n
 write balance.raw targetnode xdut.xloop.strobel xdut.xloop.decisionl xdut.xloop.vop xdut.xloop.von
 let target_mhz = -1
 let strobe_at = -1
@@ -55,7 +49,7 @@ echo "decision = $&decided"
 echo "output_mv = $&output_mv"
 destroy all
 
-* F0 AT CODE 8, PINS DRIVING, LOOP IDLE
+* F0 AT THE CODE, PINS DRIVING, LOOP IDLE
 alterparam enable = 0
 alterparam rstn_at = 1
 alterparam vin_ac = 1
@@ -66,7 +60,7 @@ let slope = deriv(vdb(z))
 let f0 = 0
 meas ac f0 when slope=0
 if f0 le 0
-  echo "Error: no BP peak at code 8"
+  echo "Error: no BP peak at the code"
   quit 1
 end
 let low = f0*0.98
@@ -76,7 +70,7 @@ let slope = deriv(vdb(z))
 let f0 = 0
 meas ac f0 when slope=0
 if f0 le 0
-  echo "Error: no BP peak on the fine grid at code 8"
+  echo "Error: no BP peak on the fine grid at the code"
   quit 1
 end
 
@@ -89,8 +83,7 @@ end
 let expected = offset_pct gt 0
 let wrong = $decided ne expected
 let f0_mhz = f0/1e6
-echo "f0_code8_mhz = $&f0_mhz"
+echo "f0_mhz = $&f0_mhz"
 echo "target_offset_pct = $&offset_pct"
 echo "wrong_decisions = $&wrong"
 .endc
-.end

@@ -282,7 +282,7 @@ through ngspice's d_cosim, with the level shifters and everything after them on 
 | sylvect_detector | circuit/detector.spice | AC coupling from Z and AG, Gilbert-cell power detector |
 | sylvect_integrator | circuit/integrator.spice | chopped fully differential integrator, 2 x 0.49 pF |
 | sylvect_comparator | circuit/comparator.spice | clocked latch and a holding latch for DECISION |
-| sylvect_ready | circuit/ready.spice | READY: IREF present and VDD good (the threshold read 2.4 V at tt in a scratch deck outside the project; no bench holds it yet), biased only while active |
+| sylvect_ready | circuit/ready.spice | READY: IREF present and VDD good, biased only while active |
 | sylvect_code_select | circuit/code_select.spice | a latch for the loop's code and the two-way select in front of D3 to D0 |
 
 | Pin of sylvect_tuned | Function | Level |
@@ -385,8 +385,9 @@ The loop's logic (rtl/) is RTL only: it has not been through the kit's OpenROAD 
 | `make lef` | writes the macro's LEF abstract with Magic (layout/lef.tcl) to build/lef/sylvect.lef, with every routing layer from Metal1 to TopMetal2 obstructed over the whole macro except at the pins; `make lef LEF_CELL=sylvect_core` writes the core's |
 | `make model` | compiles model/sylvect_vcii.va into build/model/sylvect_vcii.osdi |
 | `make rtl` | compiles the loop's logic for d_cosim into build/rtl: sylvect_fll (the product's windows), sylvect_fll_bench (windows of 2 periods of f1 and 2 pairs, for the benches) and sylvect_fll_quick (also READY waited for 24 cycles and 2 periods after every code change, for the idle bench) |
-| `make lock` | outside CI: one lock of sylvect_tuned at 1.5 MHz, CAL raised with IREF's return, on the schematic, with the bench's windows |
-| `make balance` | outside CI: one decision each side of f0 at code 8, on the schematic |
+| `make lock` | outside CI: locks of sylvect_tuned at 1.45, 1.5 and 1.55 MHz, CAL raised with IREF's return, on the schematic, with the bench's windows (about 2.5 hours of CPU each) |
+| `make balance` | outside CI: one decision each side of f0 at codes 0, 8 and 15, on the schematic (six runs of about 20 minutes of CPU) |
+| `make tuned` | outside CI: the tune bench at every corner and the two coverage benches at their rows' corners and 30 samples, on sylvect_tuned with the loop idle in place |
 | `make test` | regenerates the DAC arrays, draws the core and the macro, compiles the model and the logic, runs the measurement and fit tests and the rule measurement, prints the open items, writes the LEF and runs `signoff run` on every configuration in signoff/ |
 | `make crossings` | outside CI: the block benches and tune at 17 crossings, and the table in doc/crossings.rst |
 | `make sweeps` | outside CI: BP and LP THD against input level on the model at codes 0, 8 and 15 and every corner, one point of each on the transistors at tt, and the table in doc/sweeps.rst |
