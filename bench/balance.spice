@@ -13,7 +13,7 @@ Vtarget targetnode 0 dc {target/1meg}
 
 * The loop's held nodes (coupling capacitors between resets, latches) have no DC path, so every node
 * gets 1 TOhm to ground for the operating point to exist. KLU and reltol 1e-3 (against the project's 1e-4)
-* take a side from about 50 to about 12 minutes of CPU.
+* take a side from about 50 to about 20 minutes of CPU.
 .option rshunt=1e12 klu reltol=1e-3
 
 .control

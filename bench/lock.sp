@@ -12,9 +12,7 @@ Xdut vdd 0 ag iref d3 d2 d1 d0 vin iin z dvdd 0 clk rstn cal en done sylvect_tun
 * The loop's held nodes (coupling capacitors between resets, latches) have no DC path, so every node
 * gets 1 TOhm to ground for the operating point to exist. KLU solves the loop and the filter in about half
 * the time of the default solver, and reltol 1e-3 (against the project's 1e-4) halves the timepoints: a
-* lock is about 150 us of a clocked circuit, some 2 hours of CPU even so. The decisions compare the two
-* tones' powers, which differ by several per cent at 1 % from the balance, far above what reltol 1e-3
-* moves.
+* lock is about 150 us of a clocked circuit, some 2.5 hours of CPU even so.
 .option rshunt=1e12 klu reltol=1e-3
 
 * IREF off from the operating point and back at CAL's edge, the pins at code 0 and EN high, so the

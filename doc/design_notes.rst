@@ -517,9 +517,9 @@ Logic and integration:
 - **The balance bench's first whole run gave no figure.** Both sides ran their 14 us transient on the
   schematic (about 50 minutes of CPU each), and then the measure of the integrator's output named the
   differential vector v(xdut.xloop.vop,xdut.xloop.von), which the measure did not find ("no such
-  vector") although both nodes were saved, so both runs ended with an error and nothing kept. Fix: the difference is a vector of its own,
-  and the deck writes its saved nodes to a raw file in its run folder right after the transient, as the
-  lock deck does. It has not been run again.
+  vector"). Fix: the difference is a vector of its own, and the deck writes its saved nodes to a raw
+  file in its run folder right after the transient. With KLU and reltol 1e-3 a side now takes about 20
+  minutes of CPU.
 - **Every decision on transistors went one way.** The balance bench at codes 0 and 15 read both sides
   of f0 as "lower the code" (integrator output -0.53 and -0.52 mV at code 0, -1.14 and -1.04 mV at code
   15, bench windows of 2 periods of f1, schematic, tt, commit 173d07d). A run that saved Z and the control
@@ -541,6 +541,20 @@ Logic and integration:
 - **A latch model with no delay raced the reset in the logic's testbench.** RSTN drops active and the
   code lines at the same moment. Fix: the model closes 3 ns after active falls, as the shifters and
   enable gates delay ON.
+- **The decisions still went one way after the release was moved, and worse at code 15.** With the
+  coupling released on Z's DC level the balance bench read -0.20 and -0.20 mV at code 0, -1.37 and
+  -1.29 mV at code 8 and -6.96 and -6.31 mV at code 15 (both sides, commit b63a9ca), so the +1 % side
+  is wrong at every code. At code 15 Z sat 19.5 mV below AG before the first tone, against +2.4 mV with
+  EN low and the loop off, and its mean then moved by 12 mV through the two windows; the loop draws no
+  DC from IIN, Z or IREF (under 1 nA), but the DAC's internal gate lines of the filter sat 13 to 18 mV
+  away from their values with the loop off, so the filter had not recovered from ON rising 4 us
+  earlier, and the AC-coupled detector read the moving DC as power, more in the later f2 window. A
+  hand run of the detector bench's deck fed with the loop's own Z waveform at code 0 balanced within
+  0.11 %, so the detector, integrator and shifted control lines are not the cause. A latch that held
+  the integrator in reset until the first window changed no figure and was taken out. Open: the bench's
+  decisions come 4 us after ON rises, where the product's come after the 30 us READY wait, and the 1.5
+  pF of follower gates that ON switches onto the IREF pin is the first suspect for the filter's
+  disturbance (signoff/pending).
 - **Each high code line cost about 100 nA in idle.** The 1.2 to 3.3 V shifter's hold device conducts
   while its input is high, and after a lock the logic kept its code on the lines. Fix: the logic parks
   its code lines low 4 cycles after active falls (rtl/fll_park.sv), once the 3.3 V latch has closed, and

@@ -297,7 +297,9 @@ through ngspice's d_cosim, with the level shifters and everything after them on 
 A receiver mutes its mixer (VIN keeps its source impedance), sets EN high, runs CLK at 16.97 f_T and
 raises CAL, for example together with IREF after a power-down. DONE falls at CAL's edge. The logic waits
 until READY has been high for 792 clock cycles (30 us at 26.4 MHz), searches, and raises DONE with the
-code held in a 3.3 V latch, which keeps it if DVDD or CLK goes away. The clock may then stop. If READY
+code held in a 3.3 V latch, which keeps it if DVDD or CLK goes away. Four cycles after its active level
+falls, the logic drives its code lines low, so that no level shifter holds a high input in idle, and it
+puts the held code back on them in the cycle a new calibration starts. The clock may then stop. If READY
 falls during a search, the logic puts back the code held before CAL and DONE stays low. With the
 product's windows (20 periods of f1 a window, 40 pairs at each code of the last decision) a lock takes
 about 85,800 cycles, 3.4 ms at 25.46 MHz (fll_logic bench in the CI run of commit b41c3fc). With EN low the loop does nothing, and the
