@@ -55,7 +55,7 @@ proc view {netlist row} {
 
     # The loop's rows: its blocks are schematics, and its logic runs as RTL
     switch -- $row {
-        stimulus_ratio - detector_balance - idle_vdd - idle_no_dvdd - idle_clock_stopped -
+        stimulus_ratio - detector_balance - idle_vdd - idle_no_dvdd - idle_clock_stopped - ready_supply_threshold -
         idle_clock_stopped_code {
             return "loop schematic"
         }

@@ -514,6 +514,9 @@ Logic and integration:
   which would take hours around the schematic filter and more around the extracted macro. Fix so far:
   the idle bench runs 9 us with under 3 us of search, the stimulus bench runs its three DVDD levels as
   separate runs, and the lock and balance benches run outside CI (signoff/pending).
+  KLU and reltol 1e-3 in the lock and balance decks cut the cost to about 50 s of CPU a simulated
+  microsecond of loop and schematic filter (from about 130 s; hand runs of the lock deck, 1.5 us each),
+  which still puts a lock at about 2.5 hours.
 - **The balance bench's first whole run gave no figure.** Both sides ran their 14 us transient on the
   schematic (about 50 minutes of CPU each), and then the measure of the integrator's output named the
   differential vector v(xdut.xloop.vop,xdut.xloop.von), which the measure did not find ("no such

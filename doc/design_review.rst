@@ -356,7 +356,7 @@ at the typical corner, and each row below names what covers it there.
      - serious
      - The loop balances the BP magnitude at f_T/sqrt(2) against sqrt(2) f_T.
      - decision_noise bench: the balance lies 0.16 to 0.41 % (CI run of commit b41c3fc) below f0 at codes 0, 8 and 15 (AC of the
-       extracted macro, tt); balance bench at code 8: built, but its one whole run on the schematic gave no figure (design notes; signoff/pending)
+       extracted macro, tt); balance benches at codes 0, 8 and 15 on the schematic, outside CI (commit b63a9ca): both sides of f0 decide the same way at every code, not met (design notes; signoff/pending)
    * - 33
      - A fixed error in the stimulus pulses moves the lock by 0.19 % of the ratio per ns, with shifter
        delays that differ by edge, corner and DVDD.
@@ -364,7 +364,7 @@ at the typical corner, and each row below names what covers it there.
      - Every steering line is retimed at 3.3 V on the same edge of the shifted clock, with
        complementary make-before-break steering.
      - stimulus bench, own row stimulus_ratio (f2/f1 fundamentals 2 within 0.04 %) at DVDD 1.08, 1.2 and
-       1.32 V, code 15, tt: 0.028 % in the CI run of commit b41c3fc. Code 0 misses (signoff/pending)
+       1.32 V, worse of codes 0 and 15, tt: 0.0077 % in the CI run of commit b69ae4a
    * - 34
      - A DC-coupled square-law detector leaves a common term 50 to 150 times the signal, and windows of
        other than whole periods of f1 leave the cross term.
@@ -380,7 +380,7 @@ at the typical corner, and each row below names what covers it there.
      - Sources scaled with the code as the Y sink; four short decisions, then one long decision between
        k and k + 1 whose 3 sigma is at most 0.3 % of f0; the budget term by term.
      - decision_noise bench, own row decision_sigma at tt: 0.29 % with 20-period windows and 40 pairs, in the CI run of commit b41c3fc; fll_logic bench, rows
-       logic_failures and logic_lock_error with the comparator model's noise: no failure in 110 cases and 2.29 % at worst, same run
+       logic_failures and logic_lock_error with the comparator model's noise: no failure in 112 cases and 2.29 % at worst, in the CI run of commit b69ae4a
    * - 36
      - HOLD is a fail-unsafe guard for CAL: CAL raised with IREF is lost, a dead filter reads ready, a
        slow IREF releases the search early, and an abort leaves a trial code.
@@ -389,7 +389,7 @@ at the typical corner, and each row below names what covers it there.
        IREF present and VDD good and read low without VDD; the first window 30 us after READY; READY
        falling aborts and restores the code held before CAL.
      - fll_logic bench (CAL with READY low, READY falling in a short and in the last decision, RSTN);
-       lock bench with CAL raised with IREF's return, outside CI: not run, since a lock on transistors takes hours of CPU (signoff/pending)
+       lock bench with CAL raised with IREF's return, outside CI: not run, since a lock on transistors takes about 2.5 hours of CPU and the balance decisions go one way (signoff/pending); READY's supply threshold: ready bench, own row ready_supply_threshold at every corner
    * - 37
      - The stimulus has no off state of its own: a stopped clock, a DVDD ramp or an absent DVDD can leave
        a source on, 1 to 2 uA into Y.
@@ -398,7 +398,9 @@ at the typical corner, and each row below names what covers it there.
        the shifted active level (low without DVDD) and a clock-present one-shot hold; RSTN resets the
        logic.
      - idle bench, own rows idle_vdd, idle_no_dvdd, idle_clock_stopped and idle_clock_stopped_code at
-       tt: 0.008 uA, 1.65 pA, 1.65 pA and no change, in the CI run of commit b41c3fc
+       tt: 0.008 uA, 1.65 pA, 1.65 pA and no change, in the CI run of commit b69ae4a; the logic parks its
+       code lines low after a lock (logic testbench), and the idle current after a lock is not read on
+       transistors (signoff/pending)
    * - 38
      - The search wraps at the top of the code range: at k = 15 a 4-bit k + 1 is code 0.
      - serious

@@ -107,7 +107,7 @@ unless its limit names one; the worst corner is given.
 check): an extra unit in the Y sink's MSB group (fails tuning_step, 6.30 % at fast_cold, and
 model_tuning_step, 5.71 % at tt, as a second entry), a short compensation capacitor (fails
 phase_margin), the power-down detector drawn without its leak (fails wakeup), and the loop's f1 window
-driving both sources at once (fails logic_failures, 108 of 110 cases). Each fault's build
+driving both sources at once (fails logic_failures, 108 of 112 cases). Each fault's build
 runs `make layout`, which redraws the macro from the patched core. In the same run `signoff run
 signoff/sylvect_core.toml` ends SIGNOFF PASS (zero DRC errors in the kit's deck, an LVS match, f0 at code
 15 of 1.5824 MHz at slow_hot on the extracted core, the planted layout fault caught), and so does
@@ -308,37 +308,47 @@ pins set the code as before.
 Results at tt:
 
 Every figure below is from the CI run of 2026-12-25 (`bash .ci/run` on a clean clone of commit
-b41c3fc), on transistors at tt, but the lock and balance rows, which have no figure (signoff/pending).
+b69ae4a), on transistors at tt unless a row says otherwise, but the lock and balance rows, which come
+from runs outside CI (signoff/pending).
 
 | Row (own) | Limit | Figure | Bench |
 |---|---|---|---|
-| f2 over f1 fundamental of the stimulus into 3 kOhm, less 2, code 15, DVDD 1.08, 1.2 and 1.32 V | within 0.04 % | 0.028 % at 1.08 V (0.027 % at 1.2 and 1.32 V) | stimulus |
+| f2 over f1 fundamental of the stimulus into 3 kOhm, less 2, worse of codes 0 and 15, DVDD 1.08, 1.2 and 1.32 V | within 0.04 % | 0.0077 % at 1.08 V (code 15; code 0 at most 0.0021 %) | stimulus |
 | Detector: equal tones at f1 and f2 with +-20 mV DC at Z, residual as a share of one window | within 0.1 % | 0.079 % | detector |
 | 3 sigma of the last decision in f0, from Z's noise at the product's windows, worst of codes 0, 8, 15 | at most 0.3 % | 0.290 % (code 15; one short decision 0.87 %) | decision_noise |
-| Failed cases of the logic's testbench, 110 cases | 0 | 0 | fll_logic |
+| Failed cases of the logic's testbench, 112 cases | 0 | 0 | fll_logic |
 | Worst locked f0 against the target, targets across the range, with the comparator model's noise | within 3 % | 2.29 % (89 locks at the nearest code, 10 one code off) | fll_logic |
-| VDD current of the loop, idle after reset, EN high, CLK running | at most 0.1 uA | 0.008 uA | idle |
+| VDD current of the loop, idle after reset (the code lines read low as after DONE), EN high, CLK running | at most 0.1 uA | 0.008 uA | idle |
 | Current into IIN with DVDD absent | at most 10 pA | 1.65 pA | idle |
 | Current into IIN after CLK stops mid-search (the stimulus ran at 0.70 uA rms and let go 1.9 us after the last edge) | at most 10 pA | 1.65 pA | idle |
 | Change of the code at the macro's pins after CLK stops mid-search | 0 | 0 (code 8 held) | idle |
 | Wake-up by a tone at f0 after IREF returns over 50 us, from the end of the ramp, code 15, every corner (extracted macro) | at most 30 us | 21.5 us (slow_hot) | wake_response |
-| Lock at 1.5 MHz with CAL raised with IREF's return | within 3 % | not run | lock |
-| One decision each side of f0, code 8, target f0 x (1 -+ 1 %) | both correct | no figure: its one run ended on a measure since mended | balance |
+| VDD above which READY reads good, IREF present, every corner | at most 3.0 V | 2.79 V (slow_cold; 2.10 to 2.48 V at the others) | ready |
+| Lock at 1.5 MHz with CAL raised with IREF's return | within 3 % | not run: the decisions below go one way, so a lock would end at code 0 | lock |
+| One decision each side of f0 at codes 0, 8 and 15, target f0 x (1 -+ 1 %) | both correct | missed: both sides decide "lower the code" at every code (integrator -0.20 and -0.20 mV at code 0, -1.37 and -1.29 mV at code 8, -6.96 and -6.31 mV at code 15), schematic, commit b63a9ca | balance_code0, 8, 15 |
+
+The balance benches run outside CI (`make balance`, about 20 minutes of CPU a side with KLU and reltol
+1e-3; a comparison with the project's 1e-4 was not run). Their decisions go one way because the
+filter's DC level at Z is still moving 4 us after the loop's ON rises (19.5 mV below AG at code 15,
+against +2.4 mV with the loop off), which the AC-coupled detector reads as power; the design notes give
+the runs, and signoff/pending the open work. The coupling is now released before the guard's tone,
+which removed a first error of this kind, and the detector chain alone, fed with the loop's own Z
+waveform, balances within 0.11 %.
 
 The balance point lies 0.16 % (code 0), 0.25 % (code 8) and 0.41 % (code 15) below the BP peak, and the
 ratio of the two BP magnitudes moves by 0.43, 0.31 and 0.24 % per 1 % of f0 there (decision_noise
 bench). The benches shorten only what a noiseless bench allows: the stimulus and detector benches drive
 their control lines from stand-in pulses through the loop's own CMOS stages, the lock and balance
-benches run the RTL with windows of 2 periods of f1 (sylvect_fll_bench, fll_fixed_8), and the idle bench
+benches run the RTL with windows of 2 periods of f1 (sylvect_fll_bench, fll_fixed_0, 8 and 15), and the idle bench
 runs it with READY waited for 24 cycles and 2 periods after each code change (sylvect_fll_quick, see
 `make rtl` under Use). The logic's testbench runs the product's windows. With the clock
 stopped before DONE the loop draws about 3 uA from VDD (its active level stays high), so a receiver that
 stops the clock mid-calibration should pulse RSTN.
 
-What is not built yet stands in signoff/pending: the loop's corners and mismatch, the lock on
-transistors in CI and at 1.45 and 1.55 MHz, the balance (no figure yet at code 8, codes 0 and 15 not
-built), the logic through the kit's
-OpenROAD flow, and the loop drawn into the macro.
+What is not built yet stands in signoff/pending: the loop's corners and mismatch, the balance (its
+decisions go one way), the lock on transistors (not run), the tune and coverage benches on
+sylvect_tuned (no clean run), the idle current read after a lock, the logic through the kit's OpenROAD
+flow, and the loop drawn into the macro.
 
 ## Origin of the technique
 
@@ -413,22 +423,19 @@ transistors' over the 16 codes (row model_f0), and `make sweeps` runs the long T
 
 signoff/pending lists every row, part and fault that is not met or not built yet, each with its reason,
 and `make test` prints it. Every row of the three configurations is met. What stands open is the
-frequency-locked loop's later work: its corners and mismatch, the lock on transistors in CI and at
-1.45 and 1.55 MHz, the balance (no figure yet), the stimulus ratio at code 0 (0.048 % in a hand run,
-against 0.04 %), the idle current after a lock at a code with bits set, the logic through the kit's
-OpenROAD flow, and the loop drawn into the macro with its pins.
+frequency-locked loop's: its balance decisions, which go one way on transistors at every code, the lock
+on transistors, which has not been run, its corners and mismatch, the tune and coverage benches on
+sylvect_tuned, the idle current read after a lock, the logic through the kit's OpenROAD flow, and the
+loop drawn into the macro with its pins.
 
 ## CI time
 
-A whole `bash .ci/run` on a clean clone, with an empty HOME, took 1793 s (29.9 minutes) on this 8-core
-machine (2026-12-25, 03:57 to 04:27 UTC, commit b41c3fc), just under the 30 minutes that CI is held to.
-Of that, `signoff run signoff/sylvect.toml` spent 1233 s on its rows and 306 s on the five faults;
-`signoff run signoff/sylvect_core.toml` about 137 s and `signoff run signoff/sylvect_macro.toml` about
-107 s (the times that each prints for its checks). The three configurations ended SIGNOFF PASS. The
-loop's benches added 275 s to the rows against the run before (commit 3ba81a7, 1463 s in all, 958 s on
-the rows), most of it the idle bench, a single run of about 9 minutes of CPU that finished last, and
-the loop's fault added 78 s. Earlier clean-clone runs of the same work differed by about 5 %, so the
-next change to CI must take time out first; the idle bench's search is the first to shorten. A second
-clean-clone run, of commit 8a3e0d8 (the documents and two make targets outside CI added), also ended
-green with the three configurations SIGNOFF PASS, in 2198 s, while two balance simulations outside CI
-shared the eight cores with it, so its time is no measure of CI's.
+A whole `bash .ci/run` on a clean clone, with an empty HOME, took 1647 s (27.5 minutes) on this 8-core
+machine (2026-12-25, 09:34 to 10:01 UTC, commit b69ae4a), under the 30 minutes that CI is held to. Of
+that, `signoff run signoff/sylvect.toml` spent 1103 s on its rows and 301 s on the five faults, and the
+core's and the macro's configurations took the rest; the three configurations ended SIGNOFF PASS. The
+run before (commit b41c3fc, 1793 s, 1233 s on the rows) had its two longest benches, wake_response and
+idle, start after 550 s and 800 s, since signoff starts the benches in the order of their first rows;
+their rows now stand first among the project's own, which took about 130 s off the rows although the
+stimulus bench now runs two codes (about 340 s of CPU a run) and the ready bench was added. The next
+change to CI still has less than three minutes in hand.

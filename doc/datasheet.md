@@ -156,7 +156,7 @@ IREF, so the source should sink 25 uA.
 ## Electrical characteristics
 
 <!-- begin characteristics, written by doc/characteristics.tcl -->
-Written by doc/characteristics.tcl from the CI run of 2026-12-25 (bash .ci/run on a clean clone of commit b41c3fc). Min and max are over the corners and samples of
+Written by doc/characteristics.tcl from the CI run of 2026-12-25 (bash .ci/run on a clean clone of commit b69ae4a). Min and max are over the corners and samples of
 each row, typ is the tt figure (none for a row of mismatch samples), and the view is the netlist that
 was simulated.
 
@@ -179,24 +179,25 @@ was simulated.
 | largest difference between the Verilog-A model's BP f0 and the transistor f0 over the 16 codes | at most 3 | 1.2604 | 1.588 | 1.8519 | % | slow_cold | model against extracted | met |
 | largest step of the Verilog-A model's f0 between adjacent codes, as a share of the lower code's f0 | at most 5 | 4.237 | 4.237 | 4.237 | % | tt | extracted | met |
 | adjacent-code pairs whose model f0 does not rise | at most 0 | 0 | 0 | 0 |  | tt | extracted | met |
-| BP f0 at code 0, mean plus 3 sigma of 30 mismatch samples at fast_cold | at most 1.45 | 1.4055 |  | 1.4277 | MHz | fast_cold, 3sigma of 30 samples | extracted | met |
-| BP f0 at code 15, mean minus 3 sigma of 30 mismatch samples at slow_hot | at least 1.55 | 1.573 |  | 1.5899 | MHz | slow_hot, 3sigma of 30 samples | extracted | met |
 | VDD current with IREF off, averaged over the last 5 us of a 50 us off time | at most 1 | 0.078492 | 0.10782 | 0.14016 | uA | fast_hot | extracted | met |
 | magnitude of the AG source current with IREF off, averaged as powerdown_vdd | at most 1 | 0.028989 | 0.042051 | 0.053291 | uA | fast_hot | extracted | met |
 | magnitude of Z less AG with IREF off and Z loaded by 2 pF and 20 kOhm to AG | at most 50 | 0.21411 | 0.28818 | 0.35249 | mV | slow_hot | extracted | met |
 | time from the start of IREF's return until Z stays within 1 mV of its operating level | at most 20 | 2.9436 | 3.1487 | 3.4619 | us | slow_hot | extracted | met |
 | time from the start of IREF's return, after IREF off from the operating point, until a 20 mVpp tone at f0 reads at Z within 1 % in amplitude and 0.5 degrees in phase of its response 30 us on, worse of codes 0 and 15 | at most 20 | 5.75 | 15.25 | 17.5 | us | slow_cold | extracted | met |
 | as wakeup_response, from the end of a 10 us supply ramp; the bench reads 25 us, and a response still out then reads as 100 us | at most 50 | 3.5 | 5.75 | 9.25 | us | slow_cold | extracted | met |
-| f2 fundamental of the stimulus into 3 kOhm over its f1 fundamental, less 2, at code 15 | at most 0.04 | 0.027364 |  | 0.02808 | % | tt dvdd=1.08 | loop schematic | met |
+| VDD current of the loop alone, idle after reset with EN high and CLK running | at most 0.1 | 0.0083953 | 0.0083953 | 0.0083953 | uA | tt | loop schematic | met |
+| magnitude of the loop's current into IIN with DVDD absent and VDD, EN and CLK present | at most 10 | 1.6503 | 1.6503 | 1.6503 | pA | tt | loop schematic | met |
+| magnitude of the loop's current into IIN 5 us after CLK stops mid-search | at most 10 | 1.6503 | 1.6503 | 1.6503 | pA | tt | loop schematic | met |
+| change of the code at the macro's pins after CLK stops mid-search | at most 0 | 0 | 0 | 0 |  | tt | loop schematic | met |
+| VDD above which READY reads good with IREF present and ACTIVE high, from a DC sweep of the READY block alone | at most 3 | 2.0975 | 2.4525 | 2.7875 | V | slow_cold | loop schematic | met |
+| f2 fundamental of the stimulus into 3 kOhm over its f1 fundamental, less 2, worse of codes 0 and 15 | at most 0.04 | 0.0069679 |  | 0.007698 | % | tt dvdd=1.08 | loop schematic | met |
 | integrator output after equal tones at f1 and f2, as a share of the f1 window's, worse of +-20 mV DC at Z | at most 0.1 | 0.078851 | 0.078851 | 0.078851 | % | tt | loop schematic | met |
 | 3 sigma of the last decision in f0, from Z's noise density (.noise) at both tones and the product's windows, worst of codes 0, 8 and 15 | at most 0.3 | 0.29042 | 0.29042 | 0.29042 | % | tt | extracted | met |
 | failed cases of the logic's testbench: every target across the range and beyond, CAL with READY low, READY falling, CLK stopping, RSTN, unknown outputs | at most 0 | 0 | 0 | 0 |  | tt | RTL | met |
 | worst \|f0(locked code)/target - 1\| over targets within the tuning range, with the comparator model's decision noise | at most 3 | 2.2859 | 2.2859 | 2.2859 | % | tt | RTL | met |
-| VDD current of the loop alone, idle after reset with EN high and CLK running | at most 0.1 | 0.0080911 | 0.0080911 | 0.0080911 | uA | tt | loop schematic | met |
-| magnitude of the loop's current into IIN with DVDD absent and VDD, EN and CLK present | at most 10 | 1.6503 | 1.6503 | 1.6503 | pA | tt | loop schematic | met |
-| magnitude of the loop's current into IIN 5 us after CLK stops mid-search | at most 10 | 1.6503 | 1.6503 | 1.6503 | pA | tt | loop schematic | met |
-| change of the code at the macro's pins after CLK stops mid-search | at most 0 | 0 | 0 | 0 |  | tt | loop schematic | met |
 | as wakeup_response at code 15, with IREF returning over 50 us, read from the end of its ramp | at most 30 | 5 | 12.5 | 21.5 | us | slow_hot | extracted | met |
+| BP f0 at code 0, mean plus 3 sigma of 30 mismatch samples at fast_cold | at most 1.45 | 1.4055 |  | 1.4277 | MHz | fast_cold, 3sigma of 30 samples | extracted | met |
+| BP f0 at code 15, mean minus 3 sigma of 30 mismatch samples at slow_hot | at least 1.55 | 1.573 |  | 1.5899 | MHz | slow_hot, 3sigma of 30 samples | extracted | met |
 | capacitance at Y in the extracted macro less that in the extracted core | at most 100 | 42.433 | 42.433 | 42.433 | fF | tt | extracted | met |
 | capacitance at X in the extracted macro less that in the extracted core | at most 100 | 46.366 | 46.366 | 46.366 | fF | tt | extracted | met |
 
@@ -351,7 +352,7 @@ both to 1 mV and by the tone, each the worse of codes 0 and 15. It holds start-u
 these rows are in the electrical characteristics above, and every corner below.
 
 <!-- begin power-down, written by doc/characteristics.tcl -->
-Written by doc/characteristics.tcl from the CI run of 2026-12-25 (bash .ci/run on a clean clone of commit b41c3fc), extracted. Each cell gives code 0 / code 15.
+Written by doc/characteristics.tcl from the CI run of 2026-12-25 (bash .ci/run on a clean clone of commit b69ae4a), extracted. Each cell gives code 0 / code 15.
 
 | Corner | VDD current off (uA) | AG current off (uA) | Z - AG off (mV) | Wake-up to 1 mV (us) | HOLD falls (us) | Wake-up, tone at f0 (us) | Start-up to 1 mV (us) | Start-up, tone at f0 (us) |
 |---|---|---|---|---|---|---|---|---|
@@ -448,7 +449,7 @@ model_reversals of the table below are those figures.
 The parameters at each corner:
 
 <!-- begin model parameters, written by doc/characteristics.tcl -->
-Written by doc/characteristics.tcl from the CI run of 2026-12-25 (bash .ci/run on a clean clone of commit b41c3fc), fitted by its model bench (bench/model.tcl) at each
+Written by doc/characteristics.tcl from the CI run of 2026-12-25 (bash .ci/run on a clean clone of commit b69ae4a), fitted by its model bench (bench/model.tcl) at each
 corner.
 
 | Parameter | tt | slow_cold | fast_hot | slow_hot | fast_cold |
