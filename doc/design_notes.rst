@@ -554,10 +554,15 @@ Logic and integration:
   earlier, and the AC-coupled detector read the moving DC as power, more in the later f2 window. A
   hand run of the detector bench's deck fed with the loop's own Z waveform at code 0 balanced within
   0.11 %, so the detector, integrator and shifted control lines are not the cause. A latch that held
-  the integrator in reset until the first window changed no figure and was taken out. Open: the bench's
-  decisions come 4 us after ON rises, where the product's come after the 30 us READY wait, and the 1.5
-  pF of follower gates that ON switches onto the IREF pin is the first suspect for the filter's
-  disturbance (signoff/pending).
+  the integrator in reset until the first window changed no figure and was taken out. A hand run at
+  code 15 (target 0.91 % above f0) with the first decision 27 us after ON (a fixed-code logic image
+  with a lead of 36 periods of f1, 40 us, commit af2b8be) showed Z recovering from -19 mV at 3 us to
+  -1.4 mV at 15 us, +1.7 mV at 25 us and +2.4 mV at 30 us, and then the two windows integrated +2.007
+  and -2.007 mV, a net of -0.46 uV against the +13 uV or so that the target's offset should give: the
+  chain balances once the filter has settled, and the residual drift of Z (about 0.1 mV/us at 25 us)
+  is still of the order of the signal. Open: the disturbance of the filter when ON rises (the 1.5 pF of
+  follower gates that ON switches onto the IREF pin is the first suspect) against the product's 30 us
+  READY wait (signoff/pending).
 - **Each high code line cost about 100 nA in idle.** The 1.2 to 3.3 V shifter's hold device conducts
   while its input is high, and after a lock the logic kept its code on the lines. Fix: the logic parks
   its code lines low 4 cycles after active falls (rtl/fll_park.sv), once the 3.3 V latch has closed, and
