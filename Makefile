@@ -70,17 +70,6 @@ balance: layout build/rtl/fll_fixed_0 build/rtl/fll_fixed_8 build/rtl/fll_fixed_
 			--out build/signoff/balance_code$$code || exit 1; \
 	done
 
-# Outside CI. The tune bench at every corner and the coverage benches at their rows' corners and
-# samples, on sylvect_tuned with the loop idle in place.
-.PHONY: tuned
-tuned: layout rtl $(ARRAYS)
-	signoff sim signoff/sylvect.toml tune_tuned --corner tt,slow_cold,fast_hot,slow_hot,fast_cold -j 5 \
-		--out build/signoff/tune_tuned
-	signoff sim signoff/sylvect.toml cover_tuned_code0 --corner fast_cold --samples 30 -j 8 \
-		--out build/signoff/cover_tuned_code0
-	signoff sim signoff/sylvect.toml cover_tuned_code15 --corner slow_hot --samples 30 -j 8 \
-		--out build/signoff/cover_tuned_code15
-
 # Outside CI: decisions back to back at a fixed code, for the balance bench
 build/rtl/fll_fixed_%: $(RTL) bench/fll_fixed_cosim.sv
 	mkdir -p build/rtl

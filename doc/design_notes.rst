@@ -570,8 +570,8 @@ Logic and integration:
 - **The tune bench on sylvect_tuned ran, but every run was marked failed.** It runs an operating point
   and an AC sweep at each of the 16 codes, and the logic in Icarus answers only the first analysis of an
   ngspice process: a hand run that changed the code pins with ``alter`` and no reset met the same
-  "already run" message at its second analysis. The coverage decks, with one analysis each, run. Open:
-  a tuned tune bench needs one analysis a run (signoff/pending).
+  "already run" message at its second analysis. The coverage decks, with one analysis each, run. The
+  deck was taken out; a tuned tune bench needs one analysis a run (signoff/pending).
 - **The VDD current with the clock stopped mid-search is about 3 uA** (idle bench, tt), since the logic's
   active level stays high with no clock: READY's detector stays biased and the shifters of the high
   lines draw through their hold devices. The stimulus lets go of IIN 1.9 us after the last edge and the

@@ -399,7 +399,6 @@ The loop's logic (rtl/) is RTL only: it has not been through the kit's OpenROAD 
 | `make rtl` | compiles the loop's logic for d_cosim into build/rtl: sylvect_fll (the product's windows), sylvect_fll_bench (windows of 2 periods of f1 and 2 pairs, for the benches) and sylvect_fll_quick (also READY waited for 24 cycles and 2 periods after every code change, for the idle bench) |
 | `make lock` | outside CI: locks of sylvect_tuned at 1.45, 1.5 and 1.55 MHz, CAL raised with IREF's return, on the schematic, with the bench's windows (about 2.5 hours of CPU each) |
 | `make balance` | outside CI: one decision each side of f0 at codes 0, 8 and 15, on the schematic (six runs of about 20 minutes of CPU) |
-| `make tuned` | outside CI: the tune bench at every corner and the two coverage benches at their rows' corners and 30 samples, on sylvect_tuned with the loop idle in place |
 | `make test` | regenerates the DAC arrays, draws the core and the macro, compiles the model and the logic, runs the measurement and fit tests and the rule measurement, prints the open items, writes the LEF and runs `signoff run` on every configuration in signoff/ |
 | `make crossings` | outside CI: the block benches and tune at 17 crossings, and the table in doc/crossings.rst |
 | `make sweeps` | outside CI: BP and LP THD against input level on the model at codes 0, 8 and 15 and every corner, one point of each on the transistors at tt, and the table in doc/sweeps.rst |
