@@ -323,6 +323,12 @@ the run that shows it.
        and startup decks preset their crossing.
      - wake_response bench at every corner in the CI run of 2026-12-25 (commit 3ba81a7): wake-up by the
        tone 17.5 us at most (code 15, slow_cold), start-up 9.25 us at most (code 15, slow_cold)
+   * - 39
+     - Read against the AG pin, not the AG source, coverage at code 0, fast_cold, fails inside the
+       stated AG source range.
+     - moderate
+     - No design change. The datasheet names the reading.
+     - not benched (AC hand runs, extracted macro)
 
 Review of the frequency-locked loop's plan
 ------------------------------------------

@@ -89,7 +89,7 @@ unless its limit names one; the worst corner is given.
 | Power at code 15 | at most 500 uW at tt | 411 uW | extracted macro | tt | power |
 | BP selectivity, code 8 | at least 6 dB | 10.2 dB | extracted macro | slow_hot | filter |
 | LP selectivity, code 8 | at least 30 dB at tt | 47.4 dB | extracted macro | tt | filter |
-| Model f0 against transistors, 16 codes | within 3 % | 1.85 % | model against extracted core | slow_cold | model |
+| Model f0 against transistors, 16 codes | within 3 % | 1.85 % (Z against the AG source) | model against extracted core | slow_cold | model |
 | Model's own largest step (own row) | at most 5 % at tt | 4.24 % | model | tt | model |
 | Model's codes whose f0 does not rise (own row) | 0 at tt | 0 | model | tt | model |
 | BP f0, code 0, mean plus 3 sigma of 30 samples (own row) | at most 1.45 MHz at fast_cold | 1.4277 MHz | extracted macro | fast_cold | cover_code0 |

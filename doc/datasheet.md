@@ -27,7 +27,8 @@ X-to-Z voltage gain:
 
 The poles are real, so Q stays below 0.5. tau1 is kept well below tau2, which keeps the Y swing small and
 the common-gate input linear, and Q comes out between 0.32 and 0.43 over the codes and corners. The BP
-output is inverted at f0.
+output is inverted at f0. f0 is the peak of Z's response read against ground, which in AC is the AG
+source ahead of its impedance.
 
 In weak inversion, with its bulk at VSS, the common gate's input resistance is ry = VT/I with no slope
 factor. I is IB + k Iu, where IB is 11 units and k the code, and the units are copies of the PTAT IREF, so
@@ -139,7 +140,10 @@ Edges are interpolated between the bench's points.
 | IIN source | 1 MOhm | | | every row bench |
 
 "At least" marks an end of the swept range at which coverage still held. The AG source impedance is
-that of the source outside the pin, in series with the filter's own RAG. f0 rises with it, by about
+that of the source outside the pin, in series with the filter's own RAG. Both AG source impedance
+ranges, and the slopes below, read Z against the AG source ahead of its impedance, with VIN's source
+returned to VSS. Read against the AG pin, where the Z load returns, f0 rises faster with the impedance,
+and coverage at code 0, fast_cold, fails at 101 Ohm. f0 rises with the impedance, by about
 0.24 % per 10 Ohm at code 0, fast_cold, and 0.70 % per 10 Ohm at code 15, slow_hot. At code 15,
 slow_hot, a 0 Ohm source gives 1.5712 MHz, 11.8 kHz clear of the limit with mismatch taken off.
 
@@ -438,8 +442,10 @@ model.
 
 In the CI run of 2026-12-24 (bash .ci/run on a clean clone of commit bc685af), the specification's model
 row (model_f0, the largest |model - transistor| / transistor f0 over the 16 codes, at most 3 %) reads
-1.59 % at tt and 1.26 to 1.85 % over the five corners, on the extracted core, largest at slow_cold, and the worst code is 12 at
-every corner. The model's BP phase at f0 lags the transistors' by 2.0 to 2.5 degrees at codes 0 and 15.
+1.59 % at tt and 1.26 to 1.85 % over the five corners, on the extracted core with Z read against the
+AG source, largest at slow_cold, and the worst code is 12 at every corner. The model returns its port
+currents to AG, so read against the AG pin its f0 lies further from the transistors'. The model's BP
+phase at f0 lags the transistors' by 2.0 to 2.5 degrees at codes 0 and 15.
 The model's own tuning is held at tt as well: its largest step between adjacent codes reads 4.24 %
 (model_tuning_step, at most 5 %) and its f0 rises at every code (model_tuning_monotonic). With one unit
 too many in the Y sink's MSB group, the model fitted to that core reads a step of 5.71 % at tt in the
