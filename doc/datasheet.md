@@ -143,7 +143,8 @@ Edges are interpolated between the bench's points.
 that of the source outside the pin, in series with the filter's own RAG. Both AG source impedance
 ranges, and the slopes below, read Z against the AG source ahead of its impedance, with VIN's source
 returned to VSS. Read against the AG pin, where the Z load returns, f0 rises faster with the impedance,
-and coverage at code 0, fast_cold, fails at 101 Ohm. f0 rises with the impedance, by about
+and coverage at code 0, fast_cold, fails at 101 Ohm (AC hand runs on the extracted macro, outside the
+committed benches). f0 rises with the impedance, by about
 0.24 % per 10 Ohm at code 0, fast_cold, and 0.70 % per 10 Ohm at code 15, slow_hot. At code 15,
 slow_hot, a 0 Ohm source gives 1.5712 MHz, 11.8 kHz clear of the limit with mismatch taken off.
 
