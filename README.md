@@ -430,11 +430,16 @@ loop drawn into the macro with its pins.
 ## CI time
 
 A whole `bash .ci/run` on a clean clone, with an empty HOME, took 1647 s (27.5 minutes) on this 8-core
-machine (2026-12-25, 09:34 to 10:01 UTC, commit b69ae4a), under the 30 minutes that CI is held to. Of
+machine (2026-12-25, 09:34 to 10:01 UTC, commit b69ae4a), under the 30 minutes that CI aims at. Of
 that, `signoff run signoff/sylvect.toml` spent 1103 s on its rows and 301 s on the five faults, and the
 core's and the macro's configurations took the rest; the three configurations ended SIGNOFF PASS. The
 run before (commit b41c3fc, 1793 s, 1233 s on the rows) had its two longest benches, wake_response and
 idle, start after 550 s and 800 s, since signoff starts the benches in the order of their first rows;
 their rows now stand first among the project's own, which took about 130 s off the rows although the
-stimulus bench now runs two codes (about 340 s of CPU a run) and the ready bench was added. The next
-change to CI still has less than three minutes in hand.
+stimulus bench now runs two codes (about 340 s of CPU a run) and the ready bench was added.
+
+The next clean-clone run, of commit 71dd43f (2026-12-25, 19:05 to 19:46 UTC), ran exactly the circuits,
+benches and configuration that CI ran at commit b69ae4a, since the commits between change documents and
+decks outside CI only. It ended green but took 2468 s (41 minutes), 1581 s on the rows and 495 s on the
+faults, over the 30-minute aim, with no other work on the machine. We have not found why the same run
+took 50 % longer, and CI has no time in hand until it is found or the benches are shortened.
